@@ -1,0 +1,57 @@
+# recast-sipm build
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/%.spice)
+COSIM    := build/rtl/thr_search_cosim.so
+CONFIG   := signoff/channel.toml
+
+.PHONY: all netlists rtl check test test-tcl test-rtl channel signoff clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# netlist one leaf cell as a subcircuit
+build/%.spice: xschem/%.sch xschem/%.sym | build
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Compile the search logic for d_cosim. vlnggen names its library after the
+# first file ending in .v, so the wrapper is copied under that name.
+rtl: $(COSIM)
+
+$(COSIM): rtl/thr_search_cosim.sv rtl/thr_search.sv
+	rm -rf build/rtl && mkdir -p build/rtl
+	cp rtl/thr_search_cosim.sv build/rtl/thr_search_cosim.v
+	cd build/rtl && ngspice vlnggen thr_search_cosim.v ../../rtl/thr_search.sv
+	test -f $@
+
+# the test command: measurement and logic tests, then the whole sign-off
+check: all test
+	signoff run $(CONFIG)
+
+test: test-tcl test-rtl
+
+test-tcl:
+	tclsh tests/all.tcl
+
+test-rtl: | build
+	iverilog -g2012 -Wall -o build/thr_search_tb.vvp tests/rtl/thr_search_tb.sv rtl/thr_search.sv
+	vvp -n build/thr_search_tb.vvp
+
+# the channel at the typical corner
+channel: all
+	signoff sim $(CONFIG) channel --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+build:
+	mkdir -p build
+
+clean:
+	rm -rf build

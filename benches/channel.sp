@@ -1,0 +1,37 @@
+Channel at high gain: start-up, threshold search, then 0, 1, 3 and 10 pe
+.include $ROOT/spice/channel.spice
+.include $ROOT/benches/sipm.spice
+.include $ROOT/benches/fixture.spice
+.param trim=128 vth=0.5
+
+* supply ramp and fixture
+vsupply vdd 0 pwl(0 0 1u {vdd})
+xfix vdd 0 fire gain pp_en fine3 fine2 fine1 fine0 slow trig fixture
+egain gain 0 vdd 0 1
+epp pp_en 0 vdd 0 1
+
+* Search logic in d_cosim, clocked at 40 MHz from 18.5 us to 33.5 us. The
+* search starts at 20 us, once the preamplifier bias and REF have settled.
+vclk clk 0 pulse(0 {vdd} 18.5u 1n 1n 11.5n 25n 600)
+vrst rst_n 0 pwl(0 0 19u 0 19.001u {vdd})
+vstart start 0 pwl(0 0 20u 0 20.001u {vdd} 20.1u {vdd} 20.101u 0)
+ain [clk rst_n start trig] [d_clk d_rst_n d_start d_trig] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+asearch [d_clk d_rst_n d_start d_trig] [d_fine3 d_fine2 d_fine1 d_fine0 d_cal d_done] search
+.model search d_cosim simulation="$ROOT/build/rtl/thr_search_cosim.so"
+aout [d_fine3 d_fine2 d_fine1 d_fine0 d_cal d_done] [fine3 fine2 fine1 fine0 cal done] to_supply
+.model to_supply dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
+
+* CAL fires 0.5 pe; then 0, 1, 3 and 10 pe at 26, 28, 30 and 32 us
+xcal cal cal_stair cal_charge
+vpulses pulses 0 pwl(0 0 28u 0 28.0005u 1 30u 1 30.0005u 4 32u 4 32.0005u 14)
+bfire fire 0 v = v(cal_stair) + v(pulses)
+
+.control
+set num_threads=1
+save v(slow) v(trig) v(done) i(vsupply) v(vdd) v(fine3) v(fine2) v(fine1) v(fine0)
+tran 5n 33.5u 0 10n
+let power = -v(vdd) * i(vsupply)
+wrdata channel.txt v(slow) v(trig) v(done) power v(fine3) v(fine2) v(fine1) v(fine0)
+.endc
+.end

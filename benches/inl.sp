@@ -1,0 +1,35 @@
+Low-gain linearity, 1 to 200 pe, at trim codes 0 and 255
+.include $ROOT/spice/channel.spice
+.include $ROOT/benches/sipm.spice
+.include $ROOT/benches/fixture.spice
+.param trim=0 vth=0.5 npe=1
+
+vsupply vdd 0 {vdd}
+xfix vdd 0 fire gain pp_en fine3 fine2 fine1 fine0 slow trig fixture
+egain gain 0 0 0 0
+epp pp_en 0 vdd 0 1
+efine3 fine3 0 vdd 0 1
+efine2 fine2 0 vdd 0 1
+efine1 fine1 0 vdd 0 1
+efine0 fine0 0 vdd 0 1
+
+* npe photoelectrons at 200 ns
+vfire fire 0 pwl(0 0 200n 0 200.5n {npe})
+
+* Each charge starts from the operating point, so that a long low-gain tail
+* never stacks onto the next pulse.
+.control
+set num_threads=1
+save v(slow)
+foreach code 0 255
+  alterparam trim = $code
+  foreach n 1 2 5 10 20 50 100 200
+    alterparam npe = $n
+    reset
+    tran 0.5n 1.5u 0 2n
+    set file = inl_{$code}_{$n}.txt
+    wrdata $file v(slow)
+  end
+end
+.endc
+.end

@@ -1,0 +1,154 @@
+Loop gain of every feedback amplifier with its real load
+.include $ROOT/benches/sipm.spice
+.param trim=0 gain_level=1 vth=0.5
+
+* Every loop of the channel is broken where it closes at the top level, on
+* the wire between two ports, driving side first. The cells and loads are
+* those of the channel, with fine code 8.
+vsupply vdd 0 {vdd}
+vpp pp_en 0 {vdd}
+vgain gain_source 0 {gain_level*vdd}
+rgain gain_source gain 1k
+vvth vth_source 0 {vth}
+rvth vth_source vth 100
+
+* trim code and fine code 8
+et7 t7 0 vdd 0 {floor(trim/128) - 2*floor(trim/256)}
+et6 t6 0 vdd 0 {floor(trim/64) - 2*floor(trim/128)}
+et5 t5 0 vdd 0 {floor(trim/32) - 2*floor(trim/64)}
+et4 t4 0 vdd 0 {floor(trim/16) - 2*floor(trim/32)}
+et3 t3 0 vdd 0 {floor(trim/8) - 2*floor(trim/16)}
+et2 t2 0 vdd 0 {floor(trim/4) - 2*floor(trim/8)}
+et1 t1 0 vdd 0 {floor(trim/2) - 2*floor(trim/4)}
+et0 t0 0 vdd 0 {trim - 2*floor(trim/2)}
+rt7 t7 trim7 1k
+rt6 t6 trim6 1k
+rt5 t5 trim5 1k
+rt4 t4 trim4 1k
+rt3 t3 trim3 1k
+rt2 t2 trim2 1k
+rt1 t1 trim1 1k
+rt0 t0 trim0 1k
+vf3 fine3 0 {vdd}
+vf2 fine2 0 0
+vf1 fine1 0 0
+vf0 fine0 0 0
+
+xbias vdd 0 pp_en ib_pa ib_buf ib_slow ib_fast ib_disc ib_dac bias_gen
+
+* trim buffer, broken between OUT and INN
+xstring vdd 0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 tap trim_string
+xbuffer vdd 0 tap buf_in buf ib_buf trim_buffer
+vinj_buf buf buf_in dc 0 ac 0
+iinj_buf 0 buf dc 0 ac 0
+xfilter buf ref 0 trim_filter
+
+* preamplifier, broken between preamp_ota OUT and preamp_feedback PA
+xota vdd 0 ref in pa ib_pa preamp_ota
+vinj_pa pa pa_fb dc 0 ac 0
+iinj_pa 0 pa dc 0 ac 0
+xfeedback vdd 0 pa_fb in gain ls_drive ls_gate preamp_feedback
+
+* level-shift reference, broken between LS_DRIVE and LS_GATE
+vinj_ls ls_drive ls_gate dc 0 ac 0
+iinj_ls 0 ls_drive dc 0 ac 0
+xsipm in anode fire sipm
+xhv anode 0 sipm_bias
+vfire fire 0 0
+
+* slow shaper, broken between OUT and FB
+xslow vdd 0 pa vth gain slow_fb slow ib_slow slow_shaper
+vinj_slow slow slow_fb dc 0 ac 0
+iinj_slow 0 slow dc 0 ac 0
+cslow slow 0 2p
+
+* fast shaper, broken between SUM and FB
+xfast vdd 0 pa vth fast_sum fast_fb fast ib_fast fast_shaper
+vinj_fast fast_sum fast_fb dc 0 ac 0
+iinj_fast 0 fast_sum dc 0 ac 0
+
+* fine DAC, broken between its two loop ports
+xdac vdd 0 vth fine3 fine2 fine1 fine0 vt ib_dac dac_fb dac_sense fine_dac
+vinj_dac dac_sense dac_fb dc 0 ac 0
+iinj_dac 0 dac_sense dc 0 ac 0
+
+xdisc vdd 0 fast vt trig ib_disc discriminator
+ctrig trig 0 20f
+
+.control
+set num_threads=1
+foreach code 0 255
+  foreach level 1 0
+    alterparam trim = $code
+    alterparam gain_level = $level
+    reset
+    alter @vinj_pa[acmag]=1
+    alter @iinj_pa[acmag]=0
+    ac dec 20 1 10g
+    set file = loop_pa_{$code}_{$level}_v.txt
+    wrdata $file v(pa) v(pa_fb)
+    alter @vinj_pa[acmag]=0
+    alter @iinj_pa[acmag]=1
+    ac dec 20 1 10g
+    set file = loop_pa_{$code}_{$level}_i.txt
+    wrdata $file i(vinj_pa)
+    alter @iinj_pa[acmag]=0
+    alter @vinj_buf[acmag]=1
+    alter @iinj_buf[acmag]=0
+    ac dec 20 1 10g
+    set file = loop_buf_{$code}_{$level}_v.txt
+    wrdata $file v(buf) v(buf_in)
+    alter @vinj_buf[acmag]=0
+    alter @iinj_buf[acmag]=1
+    ac dec 20 1 10g
+    set file = loop_buf_{$code}_{$level}_i.txt
+    wrdata $file i(vinj_buf)
+    alter @iinj_buf[acmag]=0
+    alter @vinj_slow[acmag]=1
+    alter @iinj_slow[acmag]=0
+    ac dec 20 1 10g
+    set file = loop_slow_{$code}_{$level}_v.txt
+    wrdata $file v(slow) v(slow_fb)
+    alter @vinj_slow[acmag]=0
+    alter @iinj_slow[acmag]=1
+    ac dec 20 1 10g
+    set file = loop_slow_{$code}_{$level}_i.txt
+    wrdata $file i(vinj_slow)
+    alter @iinj_slow[acmag]=0
+    alter @vinj_fast[acmag]=1
+    alter @iinj_fast[acmag]=0
+    ac dec 20 1 10g
+    set file = loop_fast_{$code}_{$level}_v.txt
+    wrdata $file v(fast_sum) v(fast_fb)
+    alter @vinj_fast[acmag]=0
+    alter @iinj_fast[acmag]=1
+    ac dec 20 1 10g
+    set file = loop_fast_{$code}_{$level}_i.txt
+    wrdata $file i(vinj_fast)
+    alter @iinj_fast[acmag]=0
+    alter @vinj_dac[acmag]=1
+    alter @iinj_dac[acmag]=0
+    ac dec 20 1 10g
+    set file = loop_dac_{$code}_{$level}_v.txt
+    wrdata $file v(dac_sense) v(dac_fb)
+    alter @vinj_dac[acmag]=0
+    alter @iinj_dac[acmag]=1
+    ac dec 20 1 10g
+    set file = loop_dac_{$code}_{$level}_i.txt
+    wrdata $file i(vinj_dac)
+    alter @iinj_dac[acmag]=0
+    alter @vinj_ls[acmag]=1
+    alter @iinj_ls[acmag]=0
+    ac dec 20 1 10g
+    set file = loop_ls_{$code}_{$level}_v.txt
+    wrdata $file v(ls_drive) v(ls_gate)
+    alter @vinj_ls[acmag]=0
+    alter @iinj_ls[acmag]=1
+    ac dec 20 1 10g
+    set file = loop_ls_{$code}_{$level}_i.txt
+    wrdata $file i(vinj_ls)
+    alter @iinj_ls[acmag]=0
+  end
+end
+.endc
+.end

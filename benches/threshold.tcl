@@ -1,0 +1,185 @@
+# Threshold search and fine-threshold bisection
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root tcl measure.tcl]
+
+set dir $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set trims {0 255}
+set probe_codes {0 8 15}
+set tolerance 0.004
+set target 0.5
+
+# Write the deck. The search logic drives FINE when search=1; otherwise FINE
+# holds the code parameter, the logic stays in reset and the clock is still.
+set deck [file join $dir threshold.sp]
+set channel [open $deck w]
+puts $channel "Threshold search and bisection
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include $root/benches/trim_source.spice
+.include $root/spice/channel.spice
+.include $root/benches/sipm.spice
+.include $root/benches/fixture.spice
+.param trim=0 vth=0.5 search=1 code=8 npe=0
+
+vsupply vdd 0 {vdd}
+xfix vdd 0 fire gain pp_en fine3 fine2 fine1 fine0 slow trig fixture
+egain gain 0 vdd 0 1
+epp pp_en 0 vdd 0 1
+
+vclk clk 0 pulse(0 {search*vdd} 100n 1n 1n 11.5n 25n)
+vrst rst_n 0 pwl(0 0 150n 0 150.001n {search*vdd})
+vstart start 0 pwl(0 0 300n 0 300.001n {search*vdd} 400n {search*vdd} 400.001n 0)
+ain \[clk rst_n start trig\] \[d_clk d_rst_n d_start d_trig\] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+asearch \[d_clk d_rst_n d_start d_trig\] \[d_fine3 d_fine2 d_fine1 d_fine0 d_cal d_done\] search
+.model search d_cosim simulation=\"$root/build/rtl/thr_search_cosim.so\"
+aout \[d_fine3 d_fine2 d_fine1 d_fine0 d_cal d_done\] \[s3 s2 s1 s0 cal done\] to_supply
+.model to_supply dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
+
+bfine3 fine3 0 v = {search} * v(s3) + {(1 - search) * vdd * (floor(code/8) - 2*floor(code/16))}
+bfine2 fine2 0 v = {search} * v(s2) + {(1 - search) * vdd * (floor(code/4) - 2*floor(code/8))}
+bfine1 fine1 0 v = {search} * v(s1) + {(1 - search) * vdd * (floor(code/2) - 2*floor(code/4))}
+bfine0 fine0 0 v = {search} * v(s0) + {(1 - search) * vdd * (code - 2*floor(code/2))}
+
+xcal cal cal_stair cal_charge
+vcharge charge 0 pwl(0 0 100n 0 100.5n {npe})
+bfire fire 0 v = v(cal_stair) + v(charge)
+.end"
+close $channel
+
+# ngspice in pipe mode, one command at a time
+set ngspice [open "|ngspice -p [list $deck] 2>@1" r+]
+fconfigure $ngspice -buffering line
+
+proc send {command} {
+    global ngspice
+    puts $ngspice $command
+    puts $ngspice "echo @@done@@"
+    set lines {}
+    while {1} {
+        if {[gets $ngspice line] < 0} {
+            error "threshold: ngspice ended during '$command'"
+        }
+        if {[string trim $line] eq "@@done@@"} break
+        if {[regexp -nocase {^\s*error} $line] || [string match "*simulation interrupted*" $line]} {
+            error "threshold: ngspice: $line (during '$command')"
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# value printed under a name by the last command, or fail
+proc value {lines name} {
+    foreach line $lines {
+        set equals [string first = $line]
+        if {$equals < 0 || [string trim [string range $line 0 [expr {$equals - 1}]]] ne $name} {
+            continue
+        }
+        set number [lindex [string range $line [expr {$equals + 1}] end] 0]
+        if {[string is double -strict $number]} {
+            return $number
+        }
+    }
+    error "threshold: no value for $name"
+}
+
+proc setup {args} {
+    foreach {name value} $args {
+        send "alterparam $name=$value"
+    }
+    send reset
+}
+
+send "set num_threads=1"
+send "save v(trig) v(done) v(s3) v(s2) v(s1) v(s0) v(xfix.xchan.fast) v(xfix.xchan.vt) v(xfix.vth)"
+
+# one injection of $charge pe at code $code: fired, quiet or high
+proc trial {code charge} {
+    global vdd
+    setup search 0 code $code npe $charge
+    send "tran 1n 350n 0 1n"
+    set before [value [send "meas tran before max v(trig) from=50n to=100n"] before]
+    set after [value [send "meas tran after max v(trig) from=100n to=350n"] after]
+    if {$before > $vdd / 2} {
+        return high
+    }
+    return [expr {$after > $vdd / 2 ? "fired" : "quiet"}]
+}
+
+set errors {}
+set untrimmed {}
+set steps {}
+set backward 0
+set covers {}
+foreach trim $trims {
+    send "alterparam trim=$trim"
+
+    # search in d_cosim
+    puts "threshold: trim $trim, search"
+    setup search 1 npe 0
+    send "tran 1n 5.2u 0 2n"
+    set done_time [value [send "meas tran done_time when v(done)=[expr {$vdd / 2}] rise=1"] done_time]
+    set found 0
+    foreach bit {3 2 1 0} {
+        set level [value [send "meas tran bit$bit find v(s$bit) at=5.1u"] bit$bit]
+        set found [expr {$found | (($level > $vdd / 2) << $bit)}]
+    }
+    puts "threshold: trim $trim, DONE after [format %.2f [expr {$done_time * 1e6}]] us at FINE $found"
+
+    # signal at FAST for one photoelectron
+    setup search 0 code 15 npe 1
+    send "tran 0.5n 300n 0 0.5n"
+    set base [value [send "meas tran base avg v(xfix.xchan.fast) from=50n to=100n"] base]
+    set top [value [send "meas tran top max v(xfix.xchan.fast) from=100n to=300n"] top]
+    set mv_per_pe [expr {1e3 * ($top - $base)}]
+    puts "threshold: trim $trim, FAST [format %.2f $mv_per_pe] mV a pe"
+
+    # fine DAC at every code, from operating points
+    set levels {}
+    for {set code 0} {$code < 16} {incr code} {
+        setup search 0 code $code npe 0
+        send op
+        lappend levels [expr {1e3 * [value [send "print v(xfix.xchan.vt)-v(xfix.vth)"] "v(xfix.xchan.vt)-v(xfix.vth)"]}]
+    }
+    lassign [measure::largest_step $levels] step_mv monotonic
+    set previous [lindex $levels 0]
+    foreach level [lrange $levels 1 end] {
+        if {$level <= $previous} {
+            incr backward
+        }
+        set previous $level
+    }
+    puts "threshold: trim $trim, VT - VTH from [format %.2f [lindex $levels 0]] to\
+        [format %.2f [lindex $levels end]] mV, largest step [format %.3f $step_mv] mV"
+    lappend steps [expr {$step_mv / $mv_per_pe}]
+
+    # bisect the charge at the found code and the probe codes
+    set threshold [dict create]
+    foreach code [lsort -unique -integer [concat $found $probe_codes]] {
+        dict set threshold $code [measure::bisect [list trial $code] 0.0 3.0 $tolerance]
+        puts "threshold: trim $trim, code $code fires at [format %.3f [dict get $threshold $code]] pe"
+    }
+    lappend errors [expr {abs([dict get $threshold $found] - $target)}]
+    lappend untrimmed [dict get $threshold 8]
+    lappend covers [expr {min($target - [dict get $threshold 0], [dict get $threshold 15] - $target)}]
+}
+
+puts $ngspice quit
+catch {close $ngspice}
+
+puts "error_pe = [format %.4f [measure::worst $errors {} 0.1]]"
+# the untrimmed threshold further from 0.5 pe
+set worst_untrimmed [lindex $untrimmed 0]
+foreach value $untrimmed {
+    if {abs($value - $target) > abs($worst_untrimmed - $target)} {
+        set worst_untrimmed $value
+    }
+}
+puts "untrimmed_pe = [format %.4f $worst_untrimmed]"
+puts "step_pe = [format %.4f [measure::worst $steps {} 0.15]]"
+puts "cover_pe = [format %.4f [measure::worst $covers 0 {}]]"
+puts "backward_steps = $backward"

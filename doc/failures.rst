@@ -1,0 +1,134 @@
+Design failures
+===============
+
+Each failure met while the first channel was built, with its cause and its
+fix. Figures are from schematic simulations at the corner named.
+
+Preamplifier
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Open-loop gain of 42 dB.
+     - A low-Vt PMOS load has a gm/gds of about 25 at 0.3 V.
+     - The cascode load is standard-Vt pfet_01v8.
+   * - Gain short of 60 dB at the PA floor (59.5 dB at ff_hot).
+     - The input pair's output conductance and the folding sinks load the
+       folding node.
+     - Sinks at L 3 um in weak inversion, cascodes at L 1.5 um, folding
+       nodes near 0.14 V.
+   * - Loop too slow with cascodes at L 4 um.
+     - 8.5 pF of cascode gate on the folding node.
+     - Cascodes back at L 1.5 um.
+   * - Tail current anywhere from 393 to 540 uA.
+     - Mirror error from single-finger references and DIBL.
+     - References of two or more fingers, replica cascodes, tail at L 2 um.
+   * - The VGS/R level-shift reference oscillated near 8 MHz after a PA step.
+     - Positive feedback inside the VGS/R loop.
+     - A 0.85 pF MOS capacitor on its internal node.
+   * - The OTA bias stayed off after a supply ramp.
+     - With the cascode gate at 0 V the cascoded IB reference blocks IB.
+     - Start-up device M30.
+   * - The VGS/R level-shift reference had a phase margin of 24 degrees
+       (tt, trim code 0, high gain) once its loop was broken at a port.
+     - Its dominant pole, 0.85 pF on the drain of the VGS device, left the
+       crossing near 4 MHz, among the follower and mirror poles.
+     - The loop closes through the ports LS_DRIVE and LS_GATE, so that the
+       stability bench measures it, and the capacitor is 7.7 pF.
+   * - A level shift from (VDD - VSG)/R spans 0.205 to 0.29 V over corners.
+     - The supply enters the shift directly.
+     - I_LS is VGS/R, which holds 0.238 to 0.262 V.
+   * - Kit model error (negative Pclm) at ss.
+     - Devices at L 20 um fall in a bin with a bad parameter.
+     - No device in the design is longer than 16 um.
+   * - In the channel, the OTA took about 13 us after a supply ramp to come
+       up, and then drove PA to the rail with 2.4 mA before settling near
+       16 us (tt).
+     - The 10 uA reference charged the folding sinks' gate line, about
+       115 pF, by itself.
+     - See the entry on the buffered sink gate line below.
+
+Trim chain and bias
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The trim buffer followed 5 to 9 mV low at inputs of 0.12 to 0.15 V.
+     - The input pair's drains ran out of headroom over a regular NMOS
+       mirror.
+     - LVT NMOS mirror and output device, pair body on VDD. The error is
+       under 0.5 mV from 0.12 to 0.74 V.
+   * - Operating points of the trim sweep fell back to gmin stepping, 6 min
+       a run.
+     - A series nfet switch in front of the buffer's high-impedance input.
+     - ``.option noopiter gminfactor=100`` in the trim bench, 3.6 min a run.
+   * - Start-up settling read 58 us.
+     - Trapezoidal ringing of the sensed bias current.
+     - The start-up bench integrates with Gear.
+
+Shapers, fine DAC and discriminator
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Slow-shaper follower offset of 22 mV.
+     - The nfet_01v8 mirror diode sat at 0.86 V against an output at 0.5 V.
+     - A wider LVT mirror, which leaves about 2 mV.
+   * - The fine-DAC loop could not reach VTH.
+     - A pfet_01v8 needs 1.1 to 1.3 V of gate drive at 1 uA.
+     - Every analog PMOS of these cells is pfet_01v8_lvt.
+   * - Fast-amplifier open-loop gain of about 10.
+     - L of 0.35 um.
+     - L of 1 um.
+   * - Fine code 0 below the FAST baseline at tt.
+     - Amplifier offset of +4.5 mV.
+     - Mirror device 5 % wider.
+   * - The pole-zero node was slowed in high gain.
+     - The 0.25 pF substrate capacitance of the low-gain resistor.
+     - A second switch opens its far end in high gain.
+   * - Slow-shaper noise of 0.027 pe.
+     - kT/C at a 0.1 pF Sallen-Key node and bias-mirror noise.
+     - A filtered tail gate, a larger CB and a lower-gm mirror: 0.021 pe.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The SiPM model released 33 to 78 mV of PA a photoelectron for the
+       same charge, depending on the pulse.
+     - The avalanche current was a rectified ``ddt()`` of the FIRE input, and
+       trapezoidal ringing of the derivative was rectified into charge.
+     - FIRE is a rising staircase that drives a linear capacitor whose
+       current is copied into the fired cell. The charge is now exact at any
+       time step (38.9 mV for 1, 3 and 10 pe into an ideal 1 pF integrator).
+   * - At ss_cold the search ended at FINE 0 in the threshold bench, though
+       code 0 fired at 0.12 pe.
+     - No CAL charge reached the SiPM. Inside the CAL counter the digital
+       node ``cal`` was the port ``CAL`` itself, because ngspice node names
+       ignore case, so the counter only toggled for CAL swings above about
+       1.65 V and worked at tt (1.8 V) alone.
+     - The counter's internal node is ``strobe``.
+   * - The channel bench took 18 minutes at tt.
+     - 34 us with a 2 ns maximum step and the clock running throughout.
+     - A 10 ns maximum step and a clock of 600 cycles around the search.

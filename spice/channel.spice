@@ -1,0 +1,26 @@
+* SiPM readout channel
+
+.subckt channel VDD VSS IN TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ GAIN PP_EN VTH FINE3 FINE2 FINE1 FINE0 SLOW TRIG
+
+* bias
+xbias VDD VSS PP_EN ib_pa ib_buf ib_slow ib_fast ib_disc ib_dac bias_gen
+
+* trim DAC: the buffer's loop closes through net buf
+xstring VDD VSS TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 tap trim_string
+xbuffer VDD VSS tap buf buf ib_buf trim_buffer
+xfilter buf ref VSS trim_filter
+
+* charge preamplifier: its loop closes through net pa, the level shift's through ls_loop
+xota VDD VSS ref IN pa ib_pa preamp_ota
+xfeedback VDD VSS pa IN GAIN ls_loop ls_loop preamp_feedback
+
+* shapers: their loops close through nets SLOW and fast_sum
+xslow VDD VSS pa VTH GAIN SLOW SLOW ib_slow slow_shaper
+xfast VDD VSS pa VTH fast_sum fast_sum fast ib_fast fast_shaper
+
+* threshold and discriminator: the fine DAC loop closes through net dac_loop
+xdac VDD VSS VTH FINE3 FINE2 FINE1 FINE0 vt ib_dac dac_loop dac_loop fine_dac
+xdisc VDD VSS fast vt TRIG ib_disc discriminator
+
+.ends channel
