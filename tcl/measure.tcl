@@ -69,8 +69,9 @@ proc measure::read_table {path {columns 0}} {
 
 # peak and baseline
 
-# Largest excursion above the baseline, and its time.
-proc measure::peak {times values {baseline 0.0}} {
+# Largest excursion above the baseline, and its time, over the samples
+# with times in [from, to].
+proc measure::peak {times values {baseline 0.0} {from -Inf} {to Inf}} {
     numbers peak $times 2
     numbers peak $values 2
     numbers peak [list $baseline]
@@ -78,10 +79,13 @@ proc measure::peak {times values {baseline 0.0}} {
     set best -Inf
     set best_time {}
     foreach time $times value $values {
-        if {$value > $best} {
+        if {$time >= $from && $time <= $to && $value > $best} {
             set best $value
             set best_time $time
         }
+    }
+    if {$best_time eq ""} {
+        error "peak: no sample between $from and $to"
     }
     return [list [expr {$best - $baseline}] $best_time]
 }

@@ -72,6 +72,18 @@ test peak-negative {a pulse of the wrong sign has no height} -body {
     near $height 0.0 1e-9
 } -result 1
 
+test peak-window {a window picks the later, smaller pulse} -body {
+    set values [crrc $times 0.010 20e-9 50e-9 0]
+    set later [crrc $times 0.004 20e-9 250e-9 0]
+    set sum [lmap a $values b $later {expr {$a + $b}}]
+    lassign [measure::peak $times $sum 0 200e-9 400e-9] height time
+    list [near $height 0.004 2e-5] [near $time 270e-9 2e-9]
+} -result {1 1}
+
+test peak-empty_window {a window with no sample fails} -body {
+    measure::peak {0 1 2} {0 1 0} 0 5 6
+} -returnCodes error -match glob -result {peak: no sample*}
+
 test peak-lengths {unequal lists fail} -body {
     measure::peak {0 1 2} {0 1}
 } -returnCodes error -result {peak: lists of unequal length}

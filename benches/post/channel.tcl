@@ -66,15 +66,8 @@ foreach pulse $pulses {
         incr errors
     }
     set baseline [measure::mean_between $times $slow [expr {$time - 100e-9}] $time]
-    set span_times {}
-    set span_values {}
-    foreach t $times v $slow {
-        if {$t >= $time && $t <= $time + 500e-9} {
-            lappend span_times $t
-            lappend span_values $v
-        }
-    }
-    set peak_mv [expr {1e3 * [lindex [measure::peak $span_times $span_values $baseline] 0]}]
+    set peak [measure::peak $times $slow $baseline $time [expr {$time + 500e-9}]]
+    set peak_mv [expr {1e3 * [lindex $peak 0]}]
     puts "channel: $charge pe slow peak [format %.2f $peak_mv] mV"
     set expected [expr {$charge * $slow_mv_per_pe}]
     if {$peak_mv < 0.5 * $expected || $peak_mv > 1.5 * $expected} {

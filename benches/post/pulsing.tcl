@@ -32,15 +32,7 @@ foreach code {0 255} {
     set peaks {}
     foreach time [concat $reference $pulses] {
         set baseline [measure::mean_between $times $slow [expr {$time - 200e-9}] $time]
-        set window_times {}
-        set window_values {}
-        foreach t $times v $slow {
-            if {$t >= $time && $t <= $time + 600e-9} {
-                lappend window_times $t
-                lappend window_values $v
-            }
-        }
-        lappend peaks [lindex [measure::peak $window_times $window_values $baseline] 0]
+        lappend peaks [lindex [measure::peak $times $slow $baseline $time [expr {$time + 600e-9}]] 0]
     }
     set settled [lindex $peaks 0]
     foreach peak [lrange $peaks 1 end] time $pulses {
