@@ -50,8 +50,24 @@ Preamplifier
        up, and then drove PA to the rail with 2.4 mA before settling near
        16 us (tt).
      - The 10 uA reference charged the folding sinks' gate line, about
-       115 pF, by itself.
-     - See the entry on the buffered sink gate line below.
+       115 pF, by itself, and the cascode on the IB diode had its gate on a
+       line that was still at 0 V, so no reference current flowed until a
+       start-up device lifted it.
+     - A follower (M33 with the diode load M35) drives the sink gate line
+       through M34, whose conductance scales with IB, and the IB cascodes
+       take their gate from that line. The OTA now settles 1.5 to 2.2 us
+       after IB arrives, and the start-up device is gone.
+   * - The start-up bench read 0.8 us at tt with the slow OTA above.
+     - It loaded bias_gen with small NMOS diodes, not with the cells it
+       feeds.
+     - The bench loads bias_gen with every receiving cell, wired as in the
+       channel. The original OTA then reads 12.9 us at tt and 19.4 us at
+       ss_cold, the present one 0.81 and 2.38 us.
+   * - A first buffered gate line gave 31 to 45 degrees of bias-loop margin
+       in standby, and IN moved 35 mV when IB stepped from 10 to 1 uA.
+     - A fixed resistor between the follower and the sink gate line.
+     - The pass device M34 and the diode load M35, 71 to 73 degrees at every
+       corner.
 
 Trim chain and bias
 -------------------
