@@ -125,8 +125,8 @@ Second reading
      - The threshold bench takes VT at all 16 codes from operating points,
        converts it with the measured FAST gain, and reports the largest
        adjacent step as ``step_pe``. It counts every step that does not rise.
-     - ``fine_step`` and the project's rows ``fine_monotonic`` and
-       ``fine_monotonic_mismatch``.
+     - ``fine_step`` and the project's rows ``fine_step_mismatch``,
+       ``fine_monotonic`` and ``fine_monotonic_mismatch``.
    * - 12
      - The fine DAC forces VTH across a resistor with an amplifier, a loop
        with no stability row. With 500 kohm and 0.4 pF inside it, a margin
