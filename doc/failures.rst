@@ -120,6 +120,18 @@ Shapers, fine DAC and discriminator
    * - Slow-shaper noise of 0.027 pe.
      - kT/C at a 0.1 pF Sallen-Key node and bias-mirror noise.
      - A filtered tail gate, a larger CB and a lower-gm mirror: 0.021 pe.
+   * - With mismatch the trimmed threshold missed by up to 0.32 pe, and in
+       two of eight samples at tt no fine code reached 0.5 pe (threshold
+       bench, schematic).
+     - The fast path had about 10 mV rms of offset (fast-amplifier pair of
+       40 um2, discriminator pair of 3.5 um2) against a fast gain of
+       32 mV/pe and a fine range of 0.55 pe.
+     - A fast-amplifier pair of 160 um2 with its wells on the tail, a mid-band
+       gain of 6.2 (41 mV/pe), and a discriminator with a 192 um2 pair in a
+       resistor-loaded preamplifier of gain 6 ahead of the comparator. The
+       fine load is 2.2k for 0.055 pe a step. In the next threshold run
+       (schematic, 8 samples at tt) the trimmed error was 0.008 to
+       0.047 pe and every sample reached 0.5 pe.
 
 Benches
 -------

@@ -1,5 +1,7 @@
 // Threshold search
 
+`timescale 1ns / 1ps
+
 module thr_search (
     input  logic       CLK,
     input  logic       RST_N,

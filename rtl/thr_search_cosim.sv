@@ -1,5 +1,7 @@
 // Threshold search for d_cosim
 
+`timescale 1ns / 1ps
+
 // One input and one output vector, because vlnggen reorders ports.
 module thr_search_cosim (
     input  logic [3:0] inputs,

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {Discriminator} -400 -560 0 0 0.6 0.6 {}
-T {TRIG rises when INP exceeds INN. Standby (IB = 0) leaves the second stage without pull-up, so the weak pull-down MN7 keeps OUT low.} -400 -500 0 0 0.25 0.25 {}
+T {TRIG rises when INP exceeds INN. The large matched pair sits in a resistor-loaded preamplifier whose drains barely move, so its capacitance does not slow the comparator behind it.} -400 -500 0 0 0.25 0.25 {}
+T {Standby (IB = 0) leaves the output stage without pull-up, so the weak pull-down MN7 keeps OUT low.} -400 -470 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -380 -420 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -380 -380 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -380 -340 0 0 {name=p3 lab=INP}
@@ -33,92 +34,126 @@ C {devices/lab_pin.sym} -320 -100 0 0 {name=l9 lab=PB}
 C {devices/lab_pin.sym} -280 -130 0 1 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} -280 -70 0 1 {name=l11 lab=PB}
 C {devices/lab_pin.sym} -280 -100 0 1 {name=l12 lab=VDD}
-T {PMOS reference, unit of MT and MP6} -260 -90 0 0 0.2 0.2 {}
+T {PMOS reference, unit of MT, MT3 and MP6} -260 -90 0 0 0.2 0.2 {}
 
-T {input stage} 0 -120 0 0 0.3 0.3 {}
+T {preamplifier} 0 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -100 0 0 {name=MT L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=l13 lab=PB}
 C {devices/lab_pin.sym} 220 -130 0 1 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l15 lab=TAIL}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l16 lab=VDD}
-T {tail 40 uA (8 x MB3)} 240 -90 0 0 0.2 0.2 {}
+T {tail about 35 uA (8 x MB3)} 240 -90 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=0.35 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=1 W=192 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l17 lab=INP}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l18 lab=TAIL}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l19 lab=A}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l19 lab=A1}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l20 lab=VDD}
-T {LVT pair for inputs near 0.5 V,} 40 110 0 0 0.2 0.2 {}
-T {gm/Id about 18, short L for speed} 40 125 0 0 0.2 0.2 {}
+T {192 um2 for 0.8 mV sigma a device,} 40 110 0 0 0.2 0.2 {}
+T {wide for gm/Id near 14} 40 125 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=M2 L=0.35 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=M2 L=1 W=192 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l21 lab=INN}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l22 lab=TAIL}
-C {devices/lab_pin.sym} 420 130 0 1 {name=l23 lab=D2}
+C {devices/lab_pin.sym} 420 130 0 1 {name=l23 lab=A2}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l24 lab=VDD}
 T {matched to M1} 440 110 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN4 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l25 lab=D2}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l26 lab=A}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l27 lab=VSS}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l28 lab=VSS}
-T {mirror output, 20 uA} 40 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=R1 W=1.41 L=95 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 270 0 0 {name=l25 lab=A1}
+C {devices/lab_pin.sym} 0 330 0 0 {name=l26 lab=VSS}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l27 lab=VSS}
+T {23k, A1 rests near 0.4 V, gain about 6} 20 300 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN3 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l29 lab=D2}
-C {devices/lab_pin.sym} 420 270 0 1 {name=l30 lab=D2}
-C {devices/lab_pin.sym} 420 330 0 1 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} 420 300 0 1 {name=l32 lab=VSS}
-T {mirror diode, 20 uA} 440 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=R2 W=1.41 L=95 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 270 0 0 {name=l28 lab=A2}
+C {devices/lab_pin.sym} 400 330 0 0 {name=l29 lab=VSS}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l30 lab=VSS}
+T {matched to R1, 134 um2 for 0.2 % sigma} 420 300 0 0 0.2 0.2 {}
 
-T {second stage} 700 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -100 0 0 {name=MP6 L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 780 -100 0 0 {name=l33 lab=PB}
-C {devices/lab_pin.sym} 820 -130 0 1 {name=l34 lab=VDD}
-C {devices/lab_pin.sym} 820 -70 0 1 {name=l35 lab=B}
-C {devices/lab_pin.sym} 820 -100 0 1 {name=l36 lab=VDD}
-T {load 40 uA (8 x MB3)} 840 -90 0 0 0.2 0.2 {}
+T {comparator} 700 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -100 0 0 {name=MT3 L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 880 -100 0 0 {name=l31 lab=PB}
+C {devices/lab_pin.sym} 920 -130 0 1 {name=l32 lab=VDD}
+C {devices/lab_pin.sym} 920 -70 0 1 {name=l33 lab=TAIL3}
+C {devices/lab_pin.sym} 920 -100 0 1 {name=l34 lab=VDD}
+T {tail 30 uA (6 x MB3)} 940 -90 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=MN5 L=0.5 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 780 100 0 0 {name=l37 lab=A}
-C {devices/lab_pin.sym} 820 70 0 1 {name=l38 lab=B}
-C {devices/lab_pin.sym} 820 130 0 1 {name=l39 lab=VSS}
-C {devices/lab_pin.sym} 820 100 0 1 {name=l40 lab=VSS}
-T {1.75 x MN4: trips at zero input with MP6 less the pull-down} 840 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 100 0 0 {name=M3 L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 680 100 0 0 {name=l35 lab=A2}
+C {devices/lab_pin.sym} 720 70 0 1 {name=l36 lab=TAIL3}
+C {devices/lab_pin.sym} 720 130 0 1 {name=l37 lab=A}
+C {devices/lab_pin.sym} 720 100 0 1 {name=l38 lab=VDD}
+T {its offset is divided by the preamplifier gain} 740 110 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN7 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 820 270 0 1 {name=l42 lab=B}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l43 lab=VSS}
-C {devices/lab_pin.sym} 820 300 0 1 {name=l44 lab=VSS}
-T {weak pull-down, a few uA, holds B low in standby} 840 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 100 0 0 {name=M4 L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1080 100 0 0 {name=l39 lab=A1}
+C {devices/lab_pin.sym} 1120 70 0 1 {name=l40 lab=TAIL3}
+C {devices/lab_pin.sym} 1120 130 0 1 {name=l41 lab=D4}
+C {devices/lab_pin.sym} 1120 100 0 1 {name=l42 lab=VDD}
+T {matched to M3} 1140 110 0 0 0.2 0.2 {}
 
-T {output inverters} 1200 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=MI1P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 -100 0 0 {name=l45 lab=B}
-C {devices/lab_pin.sym} 1320 -130 0 1 {name=l46 lab=VDD}
-C {devices/lab_pin.sym} 1320 -70 0 1 {name=l47 lab=C}
-C {devices/lab_pin.sym} 1320 -100 0 1 {name=l48 lab=VDD}
-T {small first inverter, light load on B} 1340 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=MN4 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 300 0 0 {name=l43 lab=D4}
+C {devices/lab_pin.sym} 720 270 0 1 {name=l44 lab=A}
+C {devices/lab_pin.sym} 720 330 0 1 {name=l45 lab=VSS}
+C {devices/lab_pin.sym} 720 300 0 1 {name=l46 lab=VSS}
+T {mirror output, 15 uA} 740 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MI1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 100 0 0 {name=l49 lab=B}
-C {devices/lab_pin.sym} 1320 70 0 1 {name=l50 lab=C}
-C {devices/lab_pin.sym} 1320 130 0 1 {name=l51 lab=VSS}
-C {devices/lab_pin.sym} 1320 100 0 1 {name=l52 lab=VSS}
-T {half of MI1P} 1340 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MN3 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 300 0 0 {name=l47 lab=D4}
+C {devices/lab_pin.sym} 1120 270 0 1 {name=l48 lab=D4}
+C {devices/lab_pin.sym} 1120 330 0 1 {name=l49 lab=VSS}
+C {devices/lab_pin.sym} 1120 300 0 1 {name=l50 lab=VSS}
+T {mirror diode, 15 uA} 1140 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MI2P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -100 0 0 {name=l53 lab=C}
-C {devices/lab_pin.sym} 1720 -130 0 1 {name=l54 lab=VDD}
-C {devices/lab_pin.sym} 1720 -70 0 1 {name=l55 lab=OUT}
-C {devices/lab_pin.sym} 1720 -100 0 1 {name=l56 lab=VDD}
-T {drives 20 fF in well under 1 ns} 1740 -90 0 0 0.2 0.2 {}
+T {second stage} 1400 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -100 0 0 {name=MP6 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -100 0 0 {name=l51 lab=PB}
+C {devices/lab_pin.sym} 1520 -130 0 1 {name=l52 lab=VDD}
+C {devices/lab_pin.sym} 1520 -70 0 1 {name=l53 lab=B}
+C {devices/lab_pin.sym} 1520 -100 0 1 {name=l54 lab=VDD}
+T {load 25 uA (5 x MB3)} 1540 -90 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MI2N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 100 0 0 {name=l57 lab=C}
-C {devices/lab_pin.sym} 1720 70 0 1 {name=l58 lab=OUT}
-C {devices/lab_pin.sym} 1720 130 0 1 {name=l59 lab=VSS}
-C {devices/lab_pin.sym} 1720 100 0 1 {name=l60 lab=VSS}
-T {half of MI2P} 1740 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MN5 L=1 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 100 0 0 {name=l55 lab=A}
+C {devices/lab_pin.sym} 1520 70 0 1 {name=l56 lab=B}
+C {devices/lab_pin.sym} 1520 130 0 1 {name=l57 lab=VSS}
+C {devices/lab_pin.sym} 1520 100 0 1 {name=l58 lab=VSS}
+T {1.5 x MN4: trips at zero input with MP6 less the pull-down} 1540 110 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=MN7 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 300 0 0 {name=l59 lab=VDD}
+C {devices/lab_pin.sym} 1520 270 0 1 {name=l60 lab=B}
+C {devices/lab_pin.sym} 1520 330 0 1 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} 1520 300 0 1 {name=l62 lab=VSS}
+T {weak pull-down, a few uA, holds B low in standby} 1540 310 0 0 0.2 0.2 {}
+
+T {output inverters} 1900 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -100 0 0 {name=MI1P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 -100 0 0 {name=l63 lab=B}
+C {devices/lab_pin.sym} 2020 -130 0 1 {name=l64 lab=VDD}
+C {devices/lab_pin.sym} 2020 -70 0 1 {name=l65 lab=C}
+C {devices/lab_pin.sym} 2020 -100 0 1 {name=l66 lab=VDD}
+T {small first inverter, light load on B} 2040 -90 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MI1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1980 100 0 0 {name=l67 lab=B}
+C {devices/lab_pin.sym} 2020 70 0 1 {name=l68 lab=C}
+C {devices/lab_pin.sym} 2020 130 0 1 {name=l69 lab=VSS}
+C {devices/lab_pin.sym} 2020 100 0 1 {name=l70 lab=VSS}
+T {half of MI1P} 2040 110 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -100 0 0 {name=MI2P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 -100 0 0 {name=l71 lab=C}
+C {devices/lab_pin.sym} 2420 -130 0 1 {name=l72 lab=VDD}
+C {devices/lab_pin.sym} 2420 -70 0 1 {name=l73 lab=OUT}
+C {devices/lab_pin.sym} 2420 -100 0 1 {name=l74 lab=VDD}
+T {drives 20 fF in well under 1 ns} 2440 -90 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MI2N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 100 0 0 {name=l75 lab=C}
+C {devices/lab_pin.sym} 2420 70 0 1 {name=l76 lab=OUT}
+C {devices/lab_pin.sym} 2420 130 0 1 {name=l77 lab=VSS}
+C {devices/lab_pin.sym} 2420 100 0 1 {name=l78 lab=VSS}
+T {half of MI2P} 2440 110 0 0 0.2 0.2 {}

@@ -32,28 +32,23 @@ C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RF W=0.35 L=199 model=res_high_
 C {devices/lab_pin.sym} 0 170 0 0 {name=l6 lab=OUT}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l7 lab=SUM}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l8 lab=VSS}
-T {200k, RF/RG = 3.5 for a mid-band gain of 4.5} 20 200 0 0 0.2 0.2 {}
+T {200k, RF/RG = 5.2 for a mid-band gain of 6.2} 20 200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CF model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l9 lab=SUM}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l10 lab=OUT}
 T {74 fF x RF = 15 ns} 20 400 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RG W=0.35 L=56.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RG W=0.35 L=38 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l11 lab=SUM}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l12 lab=G}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l13 lab=VSS}
-T {57k} 20 600 0 0 0.2 0.2 {}
+T {38k} 20 600 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CG model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CG model=cap_mim_m3_1 W=54 L=54 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l14 lab=G}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l15 lab=VREF}
-T {4 pF blocks DC, so the offset is not amplified. RG x CG = 230 ns} 20 800 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=CC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 970 0 0 {name=l16 lab=OUT}
-C {devices/lab_pin.sym} 0 1030 0 0 {name=l17 lab=VSS}
-T {0.2 pF output load sets the loop crossover near 130 MHz} 20 1000 0 0 0.2 0.2 {}
+T {5.8 pF blocks DC, so the offset is not amplified. RG x CG = 220 ns} 20 800 0 0 0.2 0.2 {}
 
 T {amplifier} 900 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MB1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -84,35 +79,36 @@ C {devices/lab_pin.sym} 1320 -70 0 1 {name=l32 lab=TAIL}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l33 lab=VDD}
 T {tail 25 x MB3, about 250 uA} 1340 -90 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 100 0 0 {name=M1 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 100 0 0 {name=M1 L=1 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l34 lab=P}
 C {devices/lab_pin.sym} 920 70 0 1 {name=l35 lab=TAIL}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l36 lab=D1}
-C {devices/lab_pin.sym} 920 100 0 1 {name=l37 lab=VDD}
-T {gm about 2 mS, L = 1 for a loop gain near 7 in band} 940 110 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 100 0 1 {name=l37 lab=TAIL}
+T {160 um2 for 0.9 mV sigma a device, gm about 1.3 mS} 940 110 0 0 0.2 0.2 {}
+T {well on TAIL, so the loop bootstraps its gate-to-bulk capacitance off P} 940 125 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 100 0 0 {name=M2 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 100 0 0 {name=M2 L=1 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l38 lab=FB}
 C {devices/lab_pin.sym} 1320 70 0 1 {name=l39 lab=TAIL}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l40 lab=OUT}
-C {devices/lab_pin.sym} 1320 100 0 1 {name=l41 lab=VDD}
-T {matched to M1} 1340 110 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1320 100 0 1 {name=l41 lab=TAIL}
+T {matched to M1, same well} 1340 110 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 300 0 0 {name=MN3 L=1 W=32 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 300 0 0 {name=MN3 L=2 W=128 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l42 lab=D1}
 C {devices/lab_pin.sym} 920 270 0 1 {name=l43 lab=D1}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l44 lab=VSS}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l45 lab=VSS}
-T {LVT diode near the OUT level, mirror pole above 1 GHz} 940 310 0 0 0.2 0.2 {}
+T {LVT diode near the OUT level, 256 um2 for 0.34 mV sigma} 940 310 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 300 0 0 {name=MN4 L=1 W=33.6 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 300 0 0 {name=MN4 L=2 W=130 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l46 lab=D1}
 C {devices/lab_pin.sym} 1320 270 0 1 {name=l47 lab=OUT}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l48 lab=VSS}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l49 lab=VSS}
-T {5 % wider than MN3 to cancel the offset from OUT sitting below D1} 1340 310 0 0 0.2 0.2 {}
+T {1.5 % wider than MN3 to cancel the offset from OUT sitting below D1} 1340 310 0 0 0.2 0.2 {}
 
 C {devices/capa.sym} 0 1200 0 0 {name=Cw_out value=20f}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l50 lab=OUT}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l51 lab=VSS}
-T {wire estimate, FAST runs to the discriminator} 20 1200 0 0 0.2 0.2 {}
+T {wire estimate, FAST runs to the discriminator, whose 0.35 pF input is the main load} 20 1200 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Fine threshold DAC} -400 -560 0 0 0.6 0.6 {}
-T {SENSE must be wired to FB at the level above. VT = VTH + (code + 1) x VTH x RL / RREF, about 2.3 mV a step.} -400 -500 0 0 0.25 0.25 {}
+T {SENSE must be wired to FB at the level above. VT = VTH + (code + 1) x VTH x RL / RREF, about 2.25 mV a step.} -400 -500 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -380 -420 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -380 -380 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -380 -340 0 0 {name=p3 lab=VTH}
@@ -312,11 +312,11 @@ C {devices/lab_pin.sym} 1620 1530 0 1 {name=l162 lab=VSS}
 C {devices/lab_pin.sym} 1620 1500 0 1 {name=l163 lab=VDD}
 T {dump, same size} 1640 1510 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 2000 1400 0 0 {name=RL W=1.41 L=8.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 1400 0 0 {name=RL W=1.41 L=8.35 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1370 0 0 {name=l164 lab=VT}
 C {devices/lab_pin.sym} 2000 1430 0 0 {name=l165 lab=VTH}
 C {devices/lab_pin.sym} 1980 1400 0 0 {name=l166 lab=VSS}
-T {2.3k load, 1 / 217 of RREF} 2020 1400 0 0 0.2 0.2 {}
+T {2.2k load, 1 / 227 of RREF, 0.055 pe a step at 41 mV/pe} 2020 1400 0 0 0.2 0.2 {}
 
 T {complements of the code bits} 0 1700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MIP0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
