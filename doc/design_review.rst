@@ -52,9 +52,9 @@ Findings on the plan
        fine LSB was a constant-gm current in a resistor, so the step reached
        0.10 to 0.12 pe and the trimmed error passed 0.1 pe.
      - serious
-     - The fast gain is about 4.5, and the fine-DAC unit current is VTH over
-       a resistor matched to the load resistor, so the LSB is a resistor
-       ratio of VTH.
+     - The fast gain is about 6.2 (41 mV/pe), and the fine-DAC unit current
+       is VTH over a resistor matched to the load resistor, so the LSB is a
+       resistor ratio of VTH.
      - ``fine_step``, ``threshold_trimmed`` and
        ``threshold_trimmed_mismatch``.
    * - 5
