@@ -5,10 +5,13 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 COSIM    := build/rtl/thr_search_cosim.so
 CONFIG   := signoff/channel.toml
+DRAWN    := preamp_ota preamp_feedback trim_buffer
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists rtl check test test-tcl test-rtl channel signoff clean
+.PHONY: all netlists layout rtl check test test-tcl test-rtl channel signoff clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 netlists: $(NETLISTS)
 
@@ -19,6 +22,16 @@ build/%.spice: xschem/%.sch xschem/%.sym | build
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Draw each core cell in batch. Magic runs inside build/layout, so that
+# whatever else it writes stays there.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null
+	test -s $@
 
 # Compile the search logic for d_cosim. vlnggen names its library after the
 # first file ending in .v, so the wrapper is copied under that name.
