@@ -29,32 +29,41 @@ C {devices/lab_pin.sym} 20 -330 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 -360 0 1 {name=l8 lab=VSS}
 T {inverter} 60 -320 0 0 0.2 0.2 {}
 
-T {feedback capacitors, bottom plates on PA} 400 -600 0 0 0.3 0.3 {}
+T {feedback capacitors, bottom plates off PA} 400 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -500 0 0 {name=C1 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -530 0 1 {name=l9 lab=IN}
-C {devices/lab_pin.sym} 400 -470 0 1 {name=l10 lab=PA}
-T {Cf_HG, one 1 pF unit} 440 -460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 -530 0 1 {name=l9 lab=PA}
+C {devices/lab_pin.sym} 400 -470 0 1 {name=l10 lab=IN}
+T {Cf_HG, one 1 pF unit, top plate on PA} 440 -460 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -500 0 0 {name=C2 model=cap_mim_m3_1 W=22.21 L=22.21 MF=20 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -530 0 1 {name=l11 lab=clg}
-C {devices/lab_pin.sym} 800 -470 0 1 {name=l12 lab=PA}
-T {Cf_LG, twenty 1 pF units} 840 -460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 800 -530 0 1 {name=l11 lab=IN}
+C {devices/lab_pin.sym} 800 -470 0 1 {name=l12 lab=clg}
+T {Cf_LG, twenty 1 pF units, bottom plates on clg} 840 -460 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=M3 L=0.15 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l13 lab=clg}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l14 lab=gain_n}
-C {devices/lab_pin.sym} 420 -270 0 1 {name=l15 lab=IN}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l15 lab=PA}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l16 lab=VSS}
-T {Cf_LG switch at the IN level, about 15 ohm} 460 -260 0 0 0.2 0.2 {}
+T {Cf_LG switch, NMOS half, strong at the PA floor} 460 -260 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 400 -150 0 0 {name=M16 L=0.15 W=80 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -180 0 1 {name=l81 lab=clg}
+C {devices/lab_pin.sym} 380 -150 0 0 {name=l82 lab=GAIN}
+C {devices/lab_pin.sym} 420 -120 0 1 {name=l83 lab=PA}
+C {devices/lab_pin.sym} 420 -150 0 1 {name=l84 lab=VDD}
+T {PMOS half, under 100 ohm with M3 from 0.35 to 1.5 V} 460 -110 0 0 0.2 0.2 {}
+T {The switch sits on PA, so that in high gain the array and its bottom plates
+hang on IN and PA carries only the switch junctions.} 460 -80 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -330 0 1 {name=l17 lab=clg}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l18 lab=GAIN}
-C {devices/lab_pin.sym} 820 -270 0 1 {name=l19 lab=PA}
+C {devices/lab_pin.sym} 820 -270 0 1 {name=l19 lab=IN}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l20 lab=VSS}
 T {keeper, minimum size} 860 -260 0 0 0.2 0.2 {}
-T {Ties the floating plate of Cf_LG to PA in high gain,
-so that no charge is stored on it and it does not load PA.} 860 -230 0 0 0.2 0.2 {}
+T {Ties the floating plate of Cf_LG to IN in high gain,
+so that no charge is stored on it.} 860 -230 0 0 0.2 0.2 {}
 
 T {DC path} 0 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.69 L=211.2 model=res_high_po spiceprefix=X mult=1}
@@ -161,14 +170,3 @@ C {devices/lab_pin.sym} 1980 450 0 0 {name=l74 lab=vs}
 C {devices/lab_pin.sym} 2020 480 0 1 {name=l75 lab=vx}
 C {devices/lab_pin.sym} 2020 450 0 1 {name=l76 lab=VSS}
 T {kick from vp into R4, off in operation} 2060 490 0 0 0.2 0.2 {}
-
-T {wire loads} 1600 -600 0 0 0.3 0.3 {}
-C {devices/capa.sym} 1600 -500 0 0 {name=Cw_IN value=100f}
-C {devices/lab_pin.sym} 1600 -530 0 1 {name=l77 lab=IN}
-C {devices/lab_pin.sym} 1600 -470 0 1 {name=l78 lab=VSS}
-T {IN, about 200 um shielded inside the core} 1640 -460 0 0 0.2 0.2 {}
-
-C {devices/capa.sym} 2000 -500 0 0 {name=Cw_PA value=50f}
-C {devices/lab_pin.sym} 2000 -530 0 1 {name=l79 lab=PA}
-C {devices/lab_pin.sym} 2000 -470 0 1 {name=l80 lab=VSS}
-T {PA, about 100 um to the shapers} 2040 -460 0 0 0.2 0.2 {}
