@@ -9,7 +9,7 @@ DRAWN    := preamp_ota preamp_feedback trim_buffer
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout rtl check test test-tcl test-rtl channel signoff clean
+.PHONY: all netlists layout rtl check test test-tcl test-rtl channel signoff crossings clean
 
 all: netlists layout rtl
 
@@ -62,6 +62,15 @@ channel: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Run each block's shortest bench once at the crossings of the supply,
+# temperature and passive ranges, outside CI. The figures land in
+# build/crossings/spec/table.md and feed doc/crossings.rst.
+CROSSINGS := ff_low_supply,ss_hot,ss_passives_low,ff_passives_high
+
+crossings: all
+	signoff sim crossings/crossings.toml startup stability trim gain walk noise threshold \
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 build:
 	mkdir -p build

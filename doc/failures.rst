@@ -69,6 +69,72 @@ Preamplifier
      - The pass device M34 and the diode load M35, 71 to 73 degrees at every
        corner.
 
+Preamplifier speed before layout
+--------------------------------
+
+PA took about 30 ns from 10 % to 90 % and peaked 62 ns after the charge, so
+FAST peaked 37 ns after it and the stretch row of time walk read 11.06 ns at
+tt (9.35 to 13.21 ns over the corners) against 6 ns. Three attempts were
+made on PA before the core's sizes were frozen for layout. Walk figures at
+tt come from the walk deck with PA and FAST probed, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Result
+     - Kept or not
+   * - 1. Load on PA: the Cf_LG switch moves from the IN side to the PA
+       side, and a keeper ties the array's free plate to IN at high gain,
+       so that the twenty units and their bottom plates hang on IN (44 pF)
+       rather than on PA. Cf_HG turns its bottom plate to IN too. The two
+       shaper input capacitors were also tried at half their size, with
+       their resistors doubled.
+     - Walk 10.78 ns (from 11.06). The schematic has no bottom-plate
+       capacitance, so most of the gain shows only once the core is
+       extracted. Halving the shaper inputs made walk worse (11.64 ns),
+       since FAST lost gain, and taking both shaper loads off PA altogether
+       only shortened the PA rise from 31 to 27 ns. PA's rise is set by
+       (C_in + C_f) / g_m, not by its load.
+     - The switch move is kept. The shaper inputs are unchanged.
+   * - 2. Input-pair current: the tail from 0.5 mA to 0.75 mA, the folding
+       sinks widened to keep about 0.12 mA in each cascode branch.
+     - Walk 9.34 ns, active power 2.89 mW (walk deck, idle supply). The PA
+       rise fell to 25 ns and FAST rose from 42 to 47 mV/pe.
+     - Kept, at 0.72 mA (see the failure below): walk 9.52 ns at tt and
+       8.71 to 10.90 ns over the corners in the next walk run.
+   * - 3. A shorter input pair (L 0.35 um, the specification's least) with
+       the tail at 0.82 mA and 86 uA a cascode branch, the supply current of
+       attempt 2.
+     - Walk 9.00 ns.
+     - Not kept: 0.3 ns for a pair with 30 % less gate area (more 1/f
+       noise and offset at IN) and leaner cascode branches. Walk still sits
+       above 6 ns, and what is left is set by the fast shaper and the
+       discriminator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Low-gain INL of 6.2 % at ss_cold and trim code 255 once the Cf_LG
+       switch sat on PA (signoff run of the frozen schematic). Small charges
+       saw about 1 mV/pe, twice the low gain.
+     - The standard-Vt transmission gate had a dead zone near 0.9 V at
+       1.62 V and -20 C (8 kohm), right where PA rests at that code, so
+       Cf_LG was disconnected for small signals.
+     - Low-Vt halves (nfet_01v8_lvt 60 um, pfet_01v8_lvt 120 um at L
+       0.35 um), under 250 ohm from 0.3 to 1.3 V. INL 0.076 % at ss_cold.
+   * - Active power 3.0000 mW at tt (channel bench), on the limit.
+     - Drawn as 25 um fingers, the tail and sinks carried about 10 % more
+       than their ratio to the 8 um and 5 um reference fingers, 0.77 mA of
+       tail and 0.14 mA a branch.
+     - Tail 2 x 1125 um and sinks 6 x 875 um: 0.72 mA of tail and 0.1 mA a
+       branch, 2.77 mW.
+
 Trim chain and bias
 -------------------
 

@@ -303,6 +303,34 @@ proc measure::loop_gain {vx vy current} {
     return [list $magnitudes $phases]
 }
 
+# Read a wrdata file of complex vectors into the frequencies and one list of
+# {re im} pairs a vector.
+proc measure::complex_columns {path count} {
+    set table [read_table $path [expr {3 * $count}]]
+    set columns [list [lindex $table 0]]
+    for {set vector 0} {$vector < $count} {incr vector} {
+        set pairs {}
+        foreach re [lindex $table [expr {3 * $vector + 1}]] im [lindex $table [expr {3 * $vector + 2}]] {
+            lappend pairs [list $re $im]
+        }
+        lappend columns $pairs
+    }
+    return $columns
+}
+
+# Phase margin of a loop broken at one place, from the voltage run (v(X) and
+# v(Y)) in STEM_v.txt and the current run (the current through the break) in
+# STEM_i.txt.
+proc measure::margin_from_files {stem} {
+    lassign [complex_columns ${stem}_v.txt 2] frequencies vx vy
+    lassign [complex_columns ${stem}_i.txt 1] frequencies_i current
+    if {$frequencies ne $frequencies_i} {
+        error "margin_from_files: the two runs of $stem have different frequencies"
+    }
+    lassign [loop_gain $vx $vy $current] magnitudes phases
+    return [phase_margin $frequencies $magnitudes $phases]
+}
+
 proc measure::complex_add {a b} {
     list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
 }
@@ -475,4 +503,67 @@ proc measure::check_trial {answer} {
         error "bisect: a trial answered '$answer'"
     }
     return $answer
+}
+
+# extracted wiring
+
+# Total capacitance in farads of the capacitors in one subcircuit of a SPICE
+# netlist that touch any of the given nets, each counted once. A capacitor
+# between two of those nets counts too, since it loads both. The netlist
+# must hold the subcircuit and at least one such capacitor.
+proc measure::net_capacitance {path subcircuit nets} {
+    if {![file readable $path]} {
+        error "net_capacitance: no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set text [string map [list "\n+" " "] $text]
+    set inside 0
+    set found 0
+    set total 0.0
+    set count 0
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $fields 0]]
+        if {$keyword eq ".subckt"} {
+            set inside [string equal -nocase [lindex $fields 1] $subcircuit]
+            if {$inside} {
+                set found 1
+            }
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match -nocase c* $keyword]} continue
+        if {[llength $fields] < 4} {
+            error "net_capacitance: $path has a short capacitor line: $line"
+        }
+        lassign $fields - first second value
+        if {[lsearch -exact $nets $first] < 0 && [lsearch -exact $nets $second] < 0} continue
+        set total [expr {$total + [spice_number $value]}]
+        incr count
+    }
+    if {!$found} {
+        error "net_capacitance: no subcircuit $subcircuit in $path"
+    }
+    if {$count == 0} {
+        error "net_capacitance: no capacitor on [join $nets {, }] in $subcircuit"
+    }
+    return $total
+}
+
+# A SPICE number with an optional scale suffix (f p n u m k meg g).
+proc measure::spice_number {text} {
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text - mantissa suffix]} {
+        error "spice_number: not a number: '$text'"
+    }
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    set scale 1.0
+    if {$suffix ne ""} {
+        set scale [dict get $scales [string tolower $suffix]]
+    }
+    return [expr {$mantissa * $scale}]
 }

@@ -296,6 +296,100 @@ test loop_gain-garbled {a value that is not a pair fails} -body {
     measure::loop_gain {{1 0} {1 0}} {{-1 0} 7} {{1 0} {1 0}}
 } -returnCodes error -match glob -result {*not a complex pair}
 
+# Write a two-pole loop as the two wrdata files of a double injection with
+# a bare gate on Y (no current through the break), so T = Tv = -v(X)/v(Y).
+proc two_pole_files {stem f0 p1 p2} {
+    set voltage {}
+    set current {}
+    for {set exponent 0.0} {$exponent <= 9.0} {set exponent [expr {$exponent + 0.01}]} {
+        set f [expr {pow(10, $exponent)}]
+        lassign [measure::complex_divide [list $f0 0] \
+            [measure::complex_multiply [list 1 [expr {$f / $p1}]] [list 1 [expr {$f / $p2}]]]] re im
+        append voltage "$f [expr {-$re}] [expr {-$im}] $f 1 0\n"
+        append current "$f 0 0\n"
+    }
+    makeFile $voltage [file tail ${stem}_v.txt] [file dirname $stem]
+    makeFile $current [file tail ${stem}_i.txt] [file dirname $stem]
+}
+
+test complex_columns-pairs {frequencies and one pair list a vector} -body {
+    set path [makeFile "1 0.5 -0.5 1 2 0\n10 0.25 -1 10 3 1\n" pairs.txt $scratch]
+    measure::complex_columns $path 2
+} -result {{1 10} {{0.5 -0.5} {0.25 -1}} {{2 0} {3 1}}}
+
+test complex_columns-short {a file with one vector too few fails} -body {
+    set path [makeFile "1 0.5 -0.5\n10 0.25 -1\n" single.txt $scratch]
+    measure::complex_columns $path 2
+} -returnCodes error -match glob -result {*expected 6}
+
+test margin_from_files-two_pole {the margin of a two-pole loop from its files} -body {
+    two_pole_files [file join $scratch loop_a] 1e4 1e3 7.86e6
+    set margin [measure::margin_from_files [file join $scratch loop_a]]
+    set unity [expr {1e7 / sqrt((1 + sqrt(1 + 4 * (1e7 / 7.86e6) ** 2)) / 2)}]
+    near $margin [expr {90 - atan($unity / 7.86e6) * 180 / acos(-1)}] 0.5
+} -result 1
+
+test margin_from_files-orders {a lower second pole gives the smaller margin} -body {
+    two_pole_files [file join $scratch loop_b] 1e4 1e3 2e6
+    set low [measure::margin_from_files [file join $scratch loop_b]]
+    set high [measure::margin_from_files [file join $scratch loop_a]]
+    list [expr {$low < $high - 10}] [near [measure::worst [list $low $high] 45 {}] $low 1e-9] \
+        [near [measure::worst [list $high $low] 45 {}] $low 1e-9]
+} -result {1 1 1}
+
+test margin_from_files-missing {a missing current run fails} -body {
+    file delete [file join $scratch loop_a_i.txt]
+    measure::margin_from_files [file join $scratch loop_a]
+} -returnCodes error -match glob -result {read_table: no file*}
+
+puts "measure: extracted wiring"
+
+set extracted {* cell, extracted
+.subckt core IN PA VSS
+X0 PA IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+Cw0 IN VSS 2e-15
+Cw1 PA VSS 3.5f
+Cw2 IN PA
++ 1e-15
+C3 n1 VSS 9e-15
+.ends core
+.subckt other IN VSS
+Cw0 IN VSS 1e-12
+.ends other
+}
+
+test net_capacitance-nets {capacitors on a net, coupling counted on both} -body {
+    set path [makeFile $extracted extracted.spice $scratch]
+    list [near [measure::net_capacitance $path core IN] 3e-15 1e-21] \
+        [near [measure::net_capacitance $path core PA] 4.5e-15 1e-21] \
+        [near [measure::net_capacitance $path core {IN PA}] 6.5e-15 1e-21]
+} -result {1 1 1}
+
+test net_capacitance-subcircuit {only the named subcircuit counts} -body {
+    set path [makeFile $extracted extracted.spice $scratch]
+    near [measure::net_capacitance $path other IN] 1e-12 1e-18
+} -result 1
+
+test net_capacitance-none {a net with no capacitor fails} -body {
+    set path [makeFile $extracted extracted.spice $scratch]
+    measure::net_capacitance $path core GAIN
+} -returnCodes error -match glob -result {*no capacitor*}
+
+test net_capacitance-absent {a missing subcircuit fails} -body {
+    set path [makeFile $extracted extracted.spice $scratch]
+    measure::net_capacitance $path preamp_ota IN
+} -returnCodes error -match glob -result {*no subcircuit*}
+
+test net_capacitance-garbled {a capacitor value that is no number fails} -body {
+    set path [makeFile ".subckt core IN VSS\nCw0 IN VSS lots\n.ends\n" garbled.spice $scratch]
+    measure::net_capacitance $path core IN
+} -returnCodes error -match glob -result {*not a number*}
+
+test spice_number-suffixes {scale suffixes in either case} -body {
+    list [measure::spice_number 2f] [measure::spice_number 1.5P] [measure::spice_number 3Meg] \
+        [measure::spice_number 4e-15]
+} -result {2e-15 1.5e-12 3000000.0 4e-15}
+
 puts "measure: noise"
 
 test enc-white {white noise over a brick-wall band} -body {

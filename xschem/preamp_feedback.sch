@@ -40,19 +40,20 @@ C {devices/lab_pin.sym} 800 -530 0 1 {name=l11 lab=IN}
 C {devices/lab_pin.sym} 800 -470 0 1 {name=l12 lab=clg}
 T {Cf_LG, twenty 1 pF units, bottom plates on clg} 840 -460 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=M3 L=0.15 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -300 0 0 {name=M3 L=0.15 W=60 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l13 lab=clg}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l14 lab=gain_n}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l15 lab=PA}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l16 lab=VSS}
-T {Cf_LG switch, NMOS half, strong at the PA floor} 460 -260 0 0 0.2 0.2 {}
+T {Cf_LG switch, NMOS half, low Vt, strong at the PA floor} 460 -260 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 400 -150 0 0 {name=M16 L=0.15 W=80 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -150 0 0 {name=M16 L=0.35 W=120 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -180 0 1 {name=l81 lab=clg}
 C {devices/lab_pin.sym} 380 -150 0 0 {name=l82 lab=GAIN}
 C {devices/lab_pin.sym} 420 -120 0 1 {name=l83 lab=PA}
 C {devices/lab_pin.sym} 420 -150 0 1 {name=l84 lab=VDD}
-T {PMOS half, under 100 ohm with M3 from 0.35 to 1.5 V} 460 -110 0 0 0.2 0.2 {}
+T {PMOS half, low Vt. Standard-Vt halves leave 8 kohm near 0.9 V at ss, 1.62 V, -20 C;
+these stay under 170 ohm from 0.3 to 1.3 V.} 460 -110 0 0 0.2 0.2 {}
 T {The switch sits on PA, so that in high gain the array and its bottom plates
 hang on IN and PA carries only the switch junctions.} 460 -80 0 0 0.2 0.2 {}
 

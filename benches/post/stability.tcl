@@ -2,27 +2,8 @@
 
 source [file join [file dirname [info script]] .. .. tcl measure.tcl]
 
-# complex columns {re im} from a wrdata file of complex vectors
-proc complex_columns {path count} {
-    set table [measure::read_table $path [expr {3 * $count}]]
-    set frequencies [lindex $table 0]
-    set columns {}
-    for {set vector 0} {$vector < $count} {incr vector} {
-        set pairs {}
-        foreach re [lindex $table [expr {3 * $vector + 1}]] im [lindex $table [expr {3 * $vector + 2}]] {
-            lappend pairs [list $re $im]
-        }
-        lappend columns $pairs
-    }
-    return [list $frequencies {*}$columns]
-}
-
 proc margin {loop code level} {
-    set stem [file join $::env(SIGNOFF_DIR) loop_${loop}_${code}_$level]
-    lassign [complex_columns ${stem}_v.txt 2] frequencies vx vy
-    lassign [complex_columns ${stem}_i.txt 1] - current
-    lassign [measure::loop_gain $vx $vy $current] magnitudes phases
-    return [measure::phase_margin $frequencies $magnitudes $phases]
+    measure::margin_from_files [file join $::env(SIGNOFF_DIR) loop_${loop}_${code}_$level]
 }
 
 set figures {
