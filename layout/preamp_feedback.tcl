@@ -517,20 +517,22 @@ set y_drive_port 46.0
 hwire metal2 $y_drive_port 0 $drive_trunk
 up2 $drive_trunk $y_drive_port
 
-# Place the Cf_LG switch just above the PA bus: M16 with eight fingers and
-# M3 with four. PA takes the inner stripes, which keeps its junction small.
+# Place the Cf_LG switch just above the PA bus: M16 with twelve fingers and
+# M3 with six, both low Vt. PA takes the inner stripes, which keeps its
+# junction small. M16 is longer than minimum, so its gate pads are on top
+# only.
 puts "preamp_feedback: placing the switches"
 set y_switch 131.5
-mos XM16 pfet_01v8 8.5 $y_switch 10 0.15 8
-mos XM3 nfet_01v8 15.0 $y_switch 10 0.15 4
+mos XM16 pfet_01v8_lvt 7.6 $y_switch 10 0.35 12
+mos XM3 nfet_01v8_lvt 15.5 $y_switch 10 0.15 6
 set y_pa_track [expr {$y_switch - 2.5}]
 set y_clg_track [expr {$y_switch + 2.5}]
-hwire metal2 $y_pa_track [expr {[stripe XM16 1] - 0.15}] [expr {[stripe XM3 3] + 0.15}]
-hwire metal2 $y_clg_track [expr {[stripe XM16 0] - 0.15}] [expr {[stripe XM3 4] + 0.15}]
-foreach index {1 3 5 7} { via1 [stripe XM16 $index] $y_pa_track }
-foreach index {0 2 4 6 8} { via1 [stripe XM16 $index] $y_clg_track }
-foreach index {1 3} { via1 [stripe XM3 $index] $y_pa_track }
-foreach index {0 2 4} { via1 [stripe XM3 $index] $y_clg_track }
+hwire metal2 $y_pa_track [expr {[stripe XM16 1] - 0.15}] [expr {[stripe XM3 5] + 0.15}]
+hwire metal2 $y_clg_track [expr {[stripe XM16 0] - 0.15}] [expr {[stripe XM3 6] + 0.15}]
+foreach index {1 3 5 7 9 11} { via1 [stripe XM16 $index] $y_pa_track }
+foreach index {0 2 4 6 8 10 12} { via1 [stripe XM16 $index] $y_clg_track }
+foreach index {1 3 5} { via1 [stripe XM3 $index] $y_pa_track }
+foreach index {0 2 4 6} { via1 [stripe XM3 $index] $y_clg_track }
 
 # Take PA down to its bus and clg up to its line on one metal3 column
 up2 $clg_trunk $y_pa_track
@@ -540,22 +542,18 @@ up2 $clg_trunk $y_clg_track
 vwire metal3 $clg_trunk $y_clg_track $y_clg 0.3
 up3 $clg_trunk $y_clg
 
-# Strap both rows of gate pads of each switch half to its gate trunk
-gate_bar XM16 2 8 top
-gate_bar XM16 1 7 bottom
-via1 [gate XM16 2] $dev(XM16,bar) h
-hwire metal2 $dev(XM16,bar) $gain_trunk [gate XM16 2]
+# Strap the gate pads of each switch half to its gate trunk
+gate_bar XM16 1 12 top
+via1 [gate XM16 1] $dev(XM16,bar) h
+hwire metal2 $dev(XM16,bar) $gain_trunk [gate XM16 1]
 up2 $gain_trunk $dev(XM16,bar)
-via1 [gate XM16 1] $dev(XM16,bottom_bar) h
-hwire metal2 $dev(XM16,bottom_bar) $gain_trunk [gate XM16 1]
-up2 $gain_trunk $dev(XM16,bottom_bar)
-gate_bar XM3 2 4 top
-gate_bar XM3 1 3 bottom
-via1 [gate XM3 4] $dev(XM3,bar) h
-hwire metal2 $dev(XM3,bar) [gate XM3 4] $gain_n_trunk
+gate_bar XM3 2 6 top
+gate_bar XM3 1 5 bottom
+via1 [gate XM3 6] $dev(XM3,bar) h
+hwire metal2 $dev(XM3,bar) [gate XM3 6] $gain_n_trunk
 up2 $gain_n_trunk $dev(XM3,bar)
-via1 [gate XM3 3] $dev(XM3,bottom_bar) h
-hwire metal2 $dev(XM3,bottom_bar) [gate XM3 3] $gain_n_trunk
+via1 [gate XM3 5] $dev(XM3,bottom_bar) h
+hwire metal2 $dev(XM3,bottom_bar) [gate XM3 5] $gain_n_trunk
 up2 $gain_n_trunk $dev(XM3,bottom_bar)
 
 # Tie M16's ring to VDD. The NMOS rings of this region reach VSS through a
