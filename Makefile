@@ -5,6 +5,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 COSIM    := build/rtl/thr_search_cosim.so
 CONFIG   := signoff/channel.toml
+CONFIGS  := signoff/core.toml signoff/channel.toml
 DRAWN    := preamp_ota preamp_feedback trim_buffer
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -43,9 +44,10 @@ $(COSIM): rtl/thr_search_cosim.sv rtl/thr_search.sv
 	cd build/rtl && ngspice vlnggen thr_search_cosim.v ../../rtl/thr_search.sv
 	test -f $@
 
-# the test command: measurement and logic tests, then the whole sign-off
+# the test command: measurement and logic tests, then the whole sign-off of
+# every configuration
 check: all test
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: test-tcl test-rtl
 
@@ -61,7 +63,7 @@ channel: all
 	signoff sim $(CONFIG) channel --corner tt
 
 signoff: all
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Run each block's shortest bench once at the crossings of the supply,
 # temperature and passive ranges, outside CI. The figures land in

@@ -136,3 +136,50 @@ Second reading
        the stability bench breaks it there with its real load.
      - The project's row ``fine_dac_phase_margin`` (45 degrees, every
        corner).
+
+Review of the first channel
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The CI script compared the project with the shared lock itself, so
+       it named a folder outside the clone and could not run where that
+       folder is absent.
+     - serious
+     - The step is gone. ``signoff run`` compares the lock where there is
+       one.
+     - The lock check of ``signoff run`` on both configurations, and the
+       clean-clone CI run with nothing beside it.
+   * - 14
+     - The drawn core's locked limits were not copied into the project, so
+       the lock check of every configuration failed once they were locked.
+     - serious
+     - ``signoff/core.limits.toml`` is an unchanged copy, included by
+       ``signoff/core.toml``.
+     - The lock check of ``signoff run`` on both configurations.
+   * - 15
+     - The corners were held closed although no block had been run at the
+       crossings that the ranges allow (fast and hot at low supply, slow and
+       hot at low supply, passives against transistors).
+     - serious
+     - ``make crossings`` runs each block's shortest bench at four extra
+       corners, outside CI.
+     - The crossings record, with every block, crossing, figure and limit.
+   * - 16
+     - PA took about 30 ns from 10 % to 90 %, so FAST peaked 37 ns after
+       the charge and time walk read 9.4 to 13.2 ns against 6 ns, and the
+       Cf_LG array's bottom plates were to sit on PA in the layout.
+     - minor
+     - Three recorded attempts on PA before the sizes were frozen: the Cf_LG
+       switch moved to PA so that the array hangs on IN at high gain, and a
+       tail of 0.72 mA. A shorter input pair was tried and not kept.
+     - The stretch row ``time_walk`` (printed, gates nothing) and the
+       design failures record.

@@ -169,9 +169,11 @@ proc stripes {first last {step 2}} {
 # rows of two rings that meet end to end come closer than mcon spacing.
 puts "preamp_ota: placing devices"
 set x_left 2.0
+set tail_w 23.5
+set sink_w 21.88
 set well_gap 1.0
 set side_gap 0.6
-set sink_pitch [expr {2 * [ring_height nfet 25 top]}]
+set sink_pitch [expr {2 * [ring_height nfet $sink_w top]}]
 set y_bias_top 10.2
 set y_sink_bottom [expr {$y_bias_top + $side_gap}]
 set y_sink_top [expr {$y_sink_bottom + 4 * $sink_pitch}]
@@ -190,8 +192,8 @@ set x_vdd [expr {$x_right - 1.3}]
 # Generate the input pair and the tail, two rows each side by side
 device P1 pfet_01v8_lvt 0.5 25 122 both $xp $y1
 device P2 pfet_01v8_lvt 0.5 25 122 both $xp $y2
-device T1 pfet_01v8_lvt 2 25 50 both $xt $y1
-device T2 pfet_01v8_lvt 2 25 50 both $xt $y2
+device T1 pfet_01v8_lvt 2 $tail_w 50 both $xt $y1
+device T2 pfet_01v8_lvt 2 $tail_w 50 both $xt $y2
 
 # Strap the input pair. Each unit is two fingers around one drain, and
 # the rows hold ABBA and BAAB so that both sides share one centroid. INN is
@@ -266,6 +268,11 @@ foreach x [list [expr {$xt - 45.0}] $xt [expr {$xt + 45.0}]] {
 # Merge the wells of PMOS devices placed side by side
 rect nwell [expr {$dev(P1,ring,right)}] [expr {$dev(P2,ring,bottom) - 0.265}] \
     [expr {$dev(T1,ring,left)}] [expr {$dev(P1,ring,top) + 0.265}]
+
+# Fill the well across the tail rows. Their fingers are shorter than the
+# pair's, so their rings stop short of the shared ring lines.
+rect nwell [expr {$dev(T1,ring,left) - 0.265}] [expr {$dev(P2,ring,bottom) - 0.265}] \
+    [expr {$dev(T1,ring,right) + 0.265}] [expr {$dev(P1,ring,top) + 0.265}]
 
 # Place the cascode row: M24, M25, M24, then M28, M29, M28, the mirror, and
 # M34, M2 and M4 of the bias section
@@ -425,7 +432,7 @@ set pattern(S4) {A B}
 for {set row 1} {$row <= 4} {incr row} {
     set name S$row
     set y [expr {$y_sink_top - ($row - 0.5) * $sink_pitch}]
-    device $name nfet_01v8 3 25 62 top $xs $y
+    device $name nfet_01v8 3 $sink_w 62 top $xs $y
     foreach index [concat 0 [stripes 1 61] 62] {
         to_ring $name $index
     }

@@ -110,14 +110,14 @@ T {IB only sees M2, C1 and the gates of M33 and M34, so it no longer charges the
 conductance scales with IB, which keeps the loop margin the same in standby.} 1600 800 0 0 0.2 0.2 {}
 
 T {tail, 0.72 mA} 1200 -800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -700 0 0 {name=M10 L=2 W=1125 nf=45 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -700 0 0 {name=M10 L=2 W=1128 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -730 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 1180 -700 0 0 {name=l38 lab=pt}
 C {devices/lab_pin.sym} 1220 -670 0 1 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 1220 -700 0 1 {name=l40 lab=VDD}
-T {35x M5, L 2 um against DIBL; its 25 um fingers give about 10 % more current than the ratio} 1260 -660 0 0 0.2 0.2 {}
+T {35x M5, L 2 um against DIBL; its 23.5 um fingers give about 10 % more current than the ratio} 1260 -660 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -700 0 0 {name=M11 L=2 W=1125 nf=45 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -700 0 0 {name=M11 L=2 W=1128 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -730 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 1580 -700 0 0 {name=l42 lab=pt}
 C {devices/lab_pin.sym} 1620 -670 0 1 {name=l43 lab=tail}
@@ -182,42 +182,42 @@ C {devices/lab_pin.sym} 1220 -100 0 1 {name=l76 lab=VDD}
 T {as M16} 1260 -60 0 0 0.2 0.2 {}
 
 T {folding sinks, 0.47 mA a side} 800 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M20 L=3 W=875 nf=35 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M20 L=3 W=875.2 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l77 lab=f1}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l78 lab=sink_gate}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l80 lab=VSS}
 T {third of a sink, 14.6x M1, L 3 um and weak inversion for 0.15 V} 860 340 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M21 L=3 W=875 nf=35 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M21 L=3 W=875.2 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l81 lab=f1}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l82 lab=sink_gate}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l84 lab=VSS}
 T {as M20} 1260 340 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M22 L=3 W=875 nf=35 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=M22 L=3 W=875.2 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l85 lab=f2}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l86 lab=sink_gate}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l88 lab=VSS}
 T {as M20} 1660 340 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M23 L=3 W=875 nf=35 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M23 L=3 W=875.2 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 270 0 1 {name=l89 lab=f2}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l90 lab=sink_gate}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l92 lab=VSS}
 T {as M20} 2060 340 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M31 L=3 W=875 nf=35 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M31 L=3 W=875.2 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 670 0 1 {name=l121 lab=f1}
 C {devices/lab_pin.sym} 780 700 0 0 {name=l122 lab=sink_gate}
 C {devices/lab_pin.sym} 820 730 0 1 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 820 700 0 1 {name=l124 lab=VSS}
 T {as M20} 860 740 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M32 L=3 W=875 nf=35 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=M32 L=3 W=875.2 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 670 0 1 {name=l125 lab=f2}
 C {devices/lab_pin.sym} 1180 700 0 0 {name=l126 lab=sink_gate}
 C {devices/lab_pin.sym} 1220 730 0 1 {name=l127 lab=VSS}
