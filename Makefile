@@ -8,11 +8,12 @@ CONFIG   := signoff/channel.toml
 CONFIGS  := signoff/core.toml signoff/channel.toml
 DRAWN    := preamp_ota preamp_feedback trim_buffer
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
+PEX      := $(DRAWN:%=build/pex/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout rtl check test test-tcl test-rtl channel signoff crossings clean
+.PHONY: all netlists layout pex rtl check test test-tcl test-rtl channel signoff crossings clean
 
-all: netlists layout rtl
+all: netlists layout pex rtl
 
 netlists: $(NETLISTS)
 
@@ -32,6 +33,15 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null
+	test -s $@
+
+# Extract each drawn cell with its parallel fingers merged, for the benches
+pex: $(PEX)
+
+build/pex/%.spice: build/layout/%.gds build/%.spice layout/extract.tcl
+	@mkdir -p build/pex
+	rm -f $@
+	cd build/pex && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl </dev/null
 	test -s $@
 
 # Compile the search logic for d_cosim. vlnggen names its library after the
