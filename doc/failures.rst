@@ -226,3 +226,53 @@ Benches
    * - The channel bench took 18 minutes at tt.
      - 34 us with a 2 ns maximum step and the clock running throughout.
      - A 10 ns maximum step and a clock of 600 cycles around the search.
+
+Drawn core
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Magic counted 772 DRC errors in the OTA once its sink fingers were
+       narrowed to 21.875 um for the frozen current.
+     - Half that width is off the 5 nm grid, so rows that share a guard
+       ring no longer met on it, and every via on a stripe moved off its
+       enclosure.
+     - Fingers of 21.88 um (875.2 um a sink), which keep every shared
+       ring line on the grid.
+   * - Two N-well spacing errors beside the tail rows.
+     - The tail's 23.5 um fingers leave its rings short of the ring lines
+       that the 25 um pair rows share, and the wells no longer met.
+     - One well drawn across both tail rows.
+   * - R_LS and Rf drawn as twelve interleaved segments each failed LVS.
+     - Every res_high_po segment carries its two heads, so the segments
+       that give 100 kohm sum to 199 um against the schematic's 211.2 um,
+       and signoff compares the series length within 1 %.
+     - Two segments each (210.08 um, 0.5 % short), interleaved ABBA. The
+       extracted resistance is within 0.002 % of the schematic's.
+   * - The Cf_LG array's extracted wiring added 49 fF from IN to PA (5 % on
+       Cf_HG) and 0.95 pF from IN to clg.
+     - Each unit's top-plate contact covered the whole plate, and Magic
+       counted the metal4 over the bottom plate as wiring on top of the MIM
+       device.
+     - A top-plate contact of 2 % of the plate width, a 0.45 um metal4
+       strip down the middle of each unit.
+   * - The resistor came out as res_generic_po in LVS.
+     - Magic leaves the RPM implant out of the GDS when a resistor instance
+       is rotated, and also after a DRC check in the drc(full) style.
+     - Resistors stay upright, and the scripts check DRC in the default
+       style. signoff runs the full rules on the GDS.
+   * - With the extracted core every channel bench ran two to five times
+       slower, and the threshold bench did not finish in its 20 minutes
+       (signoff run of 89064ba, 59 minutes in all).
+     - Magic extracts every finger as its own transistor: 790 devices for
+       the OTA, against 40 in its schematic.
+     - The cells are extracted by layout/extract.tcl with parallel fingers
+       merged into one device with a multiplier (m, and the kit's mult for
+       its mismatch). It keeps all 6.44 pF of the OTA's wiring capacitance
+       that Magic finds, and signoff's pex check holds it to the layout.
+       One threshold trial at tt went from 9.2 s to 2.0 s.
