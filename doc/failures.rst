@@ -92,8 +92,10 @@ tt come from the walk deck with PA and FAST probed, on the schematic.
        shaper input capacitors were also tried at half their size, with
        their resistors doubled.
      - Walk 10.78 ns (from 11.06). The schematic has no bottom-plate
-       capacitance, so most of the gain shows only once the core is
-       extracted. Halving the shaper inputs made walk worse (11.64 ns),
+       capacitance, so it cannot show the array's plates on PA. In the
+       extracted core PA now sees only the switch's junctions from the
+       array (26 fF from clg), not its bottom plates. No extracted run of
+       the old arrangement was made. Halving the shaper inputs made walk worse (11.64 ns),
        since FAST lost gain, and taking both shaper loads off PA altogether
        only shortened the PA rise from 31 to 27 ns. PA's rise is set by
        (C_in + C_f) / g_m, not by its load.
@@ -103,7 +105,9 @@ tt come from the walk deck with PA and FAST probed, on the schematic.
      - Walk 9.34 ns, active power 2.89 mW (walk deck, idle supply). The PA
        rise fell to 25 ns and FAST rose from 42 to 47 mV/pe.
      - Kept, at 0.72 mA (see the failure below): walk 9.52 ns at tt and
-       8.71 to 10.90 ns over the corners in the next walk run.
+       8.71 to 10.90 ns over the corners on the schematic (walk bench at
+       c139eff), and 10.30 ns at tt and 8.98 to 11.87 ns with the extracted
+       core (signoff run of ee931a3).
    * - 3. A shorter input pair (L 0.35 um, the specification's least) with
        the tail at 0.82 mA and 86 uA a cascode branch, the supply current of
        attempt 2.

@@ -22,50 +22,96 @@ threshold is trimmed to 0.5 photoelectron (pe) by a small search logic.
 
 ## Results
 
-Figures of `signoff run signoff/channel.toml` run on commit b5d70b5 on
-2026-12-20 (its `spec/table.md`), all simulated on the schematic netlists; no
-layout is extracted yet. Worst is the worst of the three corners, or of the
-eight fixed-seed mismatch samples at tt for the rows over mismatch. The run
-ended SIGNOFF OPEN: every row not measured stands in `signoff/pending`, and
-the stretch row of time walk, which gates nothing, is missed.
+Figures of `signoff run signoff/channel.toml` on commit ee931a3, 2026-12-21
+(its `spec/table.md`). Every channel bench simulates the drawn core
+(preamp_ota, preamp_feedback and trim_buffer) from its extracted layout and
+every other block from its schematic, so each figure below is marked
+"extracted core". Worst is the worst of the three corners, or of the eight
+fixed-seed mismatch samples at tt for the rows over mismatch. The run ended
+SIGNOFF OPEN: the rows whose parts are not built yet stand in
+`signoff/pending`, and the stretch row of time walk, which gates nothing, is
+missed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole channel, functional errors at typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| whole channel, functional errors | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| active power | at most 3 | 2.4416 | mW | tt | 2.4416 | 2.4416 | met on the schematic |
-| slow-path noise at high gain | at most 0.1 | 0.02785 | pe | ff_hot | 0.02596 | 0.02785 | met on the schematic |
-| high-gain conversion gain | at least 7.5, at most 12.5 | 8.6374 | mV/pe | ss_cold | 8.6374 | 10.681 | met on the schematic |
-| low-gain INL, 1 to 200 pe | at most 1.5 | 0.741 | % | ff_hot | 0.0952 | 0.741 | met on the schematic |
-| trim span at the preamplifier input | at least 0.45 | 0.47678 | V | ss_cold | 0.47678 | 0.56098 | met on the schematic |
-| trim DNL | at most 1 | 0.0036 | LSB | ff_hot | 0.00147 | 0.0036 | met on the schematic |
-| trim DNL over mismatch | at most 1 | 0.03743 | LSB | tt sample 1 | 0.02595 | 0.03743 | met on the schematic |
-| threshold error from 0.5 pe after the search | at most 0.1 | 0.0532 | pe | tt | 0.0327 | 0.0532 | met on the schematic |
-| threshold error from 0.5 pe after the search, over mismatch | at most 0.1 | 0.0474 | pe | tt sample 5 | 0.0083 | 0.0474 | met on the schematic |
-| threshold before the search (reported) | no limit | 0.4907 | pe | tt | 0.4907 | 0.5229 | measured on the schematic (stretch) |
-| threshold before the search over mismatch (reported) | no limit | 0.4146 | pe | tt sample 1 | 0.4146 | 0.6196 | measured on the schematic (stretch) |
-| largest fine-threshold step | at most 0.15 | 0.0568 | pe | ss_cold | 0.0547 | 0.0568 | met on the schematic |
-| fine-threshold range beyond 0.5 pe on its nearer side | at least 0 | 0.3687 | pe | tt | 0.3687 | 0.3979 | met on the schematic |
-| fine-threshold range beyond 0.5 pe over mismatch | at least 0 | 0.2896 | pe | tt sample 1 | 0.2896 | 0.4067 | met on the schematic |
-| input DC shift across power pulsing | at most 20 | 10.849 | mV | ff_hot | 10.239 | 10.849 | met on the schematic |
-| gain error from 20 us after enable | at most 1 | 0.4481 | % | ff_hot | 0.0479 | 0.4481 | met on the schematic |
-| fast-path time walk, 1 to 10 pe at high gain | at most 6 | 13.214 | ns | ss_cold | 9.352 | 13.214 | missed on the schematic (stretch) |
+| whole channel, functional errors at typical | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
+| whole channel, functional errors | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
+| active power | at most 3 | 2.7702 | mW | tt | 2.7702 | 2.7702 | met, extracted core |
+| slow-path noise at high gain | at most 0.1 | 0.02647 | pe | ff_hot | 0.02477 | 0.02647 | met, extracted core |
+| high-gain conversion gain | at least 7.5, at most 12.5 | 8.7185 | mV/pe | ss_cold | 8.7185 | 10.784 | met, extracted core |
+| low-gain INL, 1 to 200 pe | at most 1.5 | 0.7737 | % | ff_hot | 0.0618 | 0.7737 | met, extracted core |
+| trim span at the preamplifier input | at least 0.45 | 0.47679 | V | ss_cold | 0.47679 | 0.56098 | met, extracted core |
+| trim DNL | at most 1 | 0.00315 | LSB | ff_hot | 0.00147 | 0.00315 | met, extracted core |
+| trim DNL over mismatch | at most 1 | 0.03742 | LSB | tt sample 1 | 0.02592 | 0.03742 | met, extracted core |
+| threshold error from 0.5 pe after the search | at most 0.1 | 0.0386 | pe | ss_cold | 0.0142 | 0.0386 | met, extracted core |
+| threshold error from 0.5 pe after the search, over mismatch | at most 0.1 | 0.0386 | pe | tt sample 3 | 0.0093 | 0.0386 | met, extracted core |
+| threshold before the search (reported) | no limit | 0.4526 | pe | tt | 0.4526 | 0.4644 | measured, extracted core (stretch) |
+| threshold before the search over mismatch (reported) | no limit | 0.3882 | pe | tt sample 1 | 0.3677 | 0.4585 | measured, extracted core (stretch) |
+| largest fine-threshold step | at most 0.15 | 0.0519 | pe | ff_hot | 0.0501 | 0.0519 | met, extracted core |
+| fine-threshold range beyond 0.5 pe on its nearer side | at least 0 | 0.3013 | pe | tt | 0.3013 | 0.3218 | met, extracted core |
+| fine-threshold range beyond 0.5 pe over mismatch | at least 0 | 0.2104 | pe | tt sample 7 | 0.2104 | 0.2983 | met, extracted core |
+| input DC shift across power pulsing | at most 20 | 13.812 | mV | ff_hot | 10.446 | 13.812 | met, extracted core |
+| gain error from 20 us after enable | at most 1 | 0.0505 | % | tt | 0.0085 | 0.0505 | met, extracted core |
+| fast-path time walk, 1 to 10 pe at high gain | at most 6 | 11.873 | ns | ss_cold | 8.975 | 11.873 | missed, extracted core (stretch) |
 | Verilog-A slow path against transistors, 10 pe peak | at most 3 |  | % |  |  |  | not measured |
-| preamplifier phase margin, high gain | at least 45 | 94.6 | deg | ss_cold | 94.6 | 98.53 | met on the schematic |
-| preamplifier phase margin, low gain | at least 45 | 88.94 | deg | ss_cold | 88.94 | 95.11 | met on the schematic |
-| trim buffer phase margin | at least 45 | 96.6 | deg | ss_cold | 96.6 | 97.75 | met on the schematic |
-| slow-shaper amplifier phase margin | at least 45 | 99.36 | deg | ss_cold | 99.36 | 102.39 | met on the schematic |
-| fast-shaper amplifier phase margin | at least 45 | 95.87 | deg | ss_cold | 95.87 | 110.24 | met on the schematic |
-| bias start-up time from a supply ramp | at most 20 | 2.3755 | us | ss_cold | 0.57834 | 2.3755 | met on the schematic |
+| preamplifier phase margin, high gain | at least 45 | 91.42 | deg | ss_cold | 91.42 | 93.81 | met, extracted core |
+| preamplifier phase margin, low gain | at least 45 | 80.34 | deg | ff_hot | 80.34 | 80.47 | met, extracted core |
+| trim buffer phase margin | at least 45 | 96.03 | deg | ss_cold | 96.03 | 97.2 | met, extracted core |
+| slow-shaper amplifier phase margin | at least 45 | 99.36 | deg | ss_cold | 99.36 | 102.39 | met, extracted core |
+| fast-shaper amplifier phase margin | at least 45 | 95.82 | deg | ss_cold | 95.82 | 110.14 | met, extracted core |
+| bias start-up time from a supply ramp | at most 20 | 2.4254 | us | ss_cold | 0.57427 | 2.4254 | met, extracted core |
 | search logic, self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
 | search logic, unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
 | search logic, worst setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | search logic, worst hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | search logic, routing violations | at most 0 |  |  |  |  |  | not measured |
-| fine-DAC reference loop phase margin | at least 45 | 85.82 | deg | ff_hot | 85.82 | 87.68 | met on the schematic |
-| largest fine-threshold step, over mismatch | at most 0.15 | 0.0602 | pe | tt sample 3 | 0.0547 | 0.0602 | met on the schematic |
-| fine-threshold steps that do not rise | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| fine-threshold steps that do not rise, over mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| fine-DAC reference loop phase margin | at least 45 | 85.82 | deg | ff_hot | 85.82 | 87.68 | met, extracted core |
+| largest fine-threshold step, over mismatch | at most 0.15 | 0.0536 | pe | tt sample 8 | 0.0493 | 0.0536 | met, extracted core |
+| fine-threshold steps that do not rise | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
+| fine-threshold steps that do not rise, over mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met, extracted core |
+
+The drawn core's own rows, from `signoff run signoff/core.toml` on commit
+d45e2e2 (the same circuits and layout), which ended SIGNOFF PASS (extracted, the loops broken where the
+channel closes them):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| extracted preamplifier phase margin at high gain, 40 pF source | at least 45 | 89.19 | deg | ff_hot | 89.19 | 96.49 | met, extracted |
+| extracted trim buffer phase margin with its filter as load | at least 45 | 92.14 | deg | ff_hot | 92.14 | 98.7 | met, extracted |
+
+## Drawn core
+
+The core is drawn by one Magic Tcl script a cell in `layout/`. Each script
+places the kit's own device generators and draws its straps and wires, and
+`make layout` runs them into `build/layout/`. `signoff/core.toml` holds the
+cells to zero DRC errors in Magic and KLayout and to an LVS match, and runs
+the bench `core` on the extracted cells alone.
+
+| Cell | Size | Area (`CELL.area_um2`) | Matching |
+|---|---|---|---|
+| preamp_ota | 216.0 x 185.7 um | 40124 um2 | input pair in two rows of 120 fingers, ABBA and BAAB about one centroid, dummies at every row end, guard ring; folding sinks in four interleaved rows; cascodes and PMOS loads in matched rows |
+| preamp_feedback | 166.3 x 222.7 um | 37022 um2 | Cf_HG at the centre of a 3 x 7 array of 1 pF units with a ring of 24 dummy units; R_LS and Rf as two interleaved segments each |
+| trim_buffer | 49.0 x 31.4 um | 1537 um2 | input pair ABBA with dummies inside its own guard ring |
+
+The three cells take about 78,700 um2, more than the 250 x 200 um of the
+plan, because the frozen folding sinks alone hold 18,000 um2 of gate.
+
+The bench `core` prints the extracted wiring capacitance of IN and PA,
+summed over preamp_ota and preamp_feedback: every capacitor that Magic
+extracts from the net to any other net or to the substrate, device
+capacitance excluded. IN carries 499 fF, about 1 % of the 44 pF that the
+SiPM and the input pair put there. The largest parts couple to the f2
+folding node (123 fF) and the pair's tail (115 fF), where the IN strip runs
+between the pair's rows, and to clg (95 fF), the node below the Cf_LG array,
+which sits at IN in high gain. PA carries 164 fF, about a tenth of its load,
+which is mostly the two shaper inputs and Cf_HG. Both figures are from the
+`signoff run` of `signoff/core.toml` on commit d45e2e2.
+
+The benches simulate the cells as extracted by `layout/extract.tcl`
+(`make pex`), a Magic extraction that merges parallel fingers into one
+device with a multiplier and keeps every parasitic capacitor. signoff's own
+check compares it with the layout (6443 fF of wiring in the OTA, the same as
+Magic's finger-by-finger extraction).
 
 ## Commands
 
@@ -75,19 +121,28 @@ threshold search and pulses, which prints its figures:
     make channel
 
 Run the tests, which are the Tcl measurement tests, the RTL test of the
-search logic and the whole sign-off of `signoff/channel.toml`:
+search logic and the whole sign-off of `signoff/core.toml` and
+`signoff/channel.toml`:
 
     make check
 
 Both build everything from source first: every xschem schematic is netlisted
-into `build/` with the kit's xschemrc, and the search logic is compiled for
-ngspice's d_cosim with Verilator. `bash .ci/run` installs what the project
-uses and runs `make check` in a clean tree.
+into `build/` with the kit's xschemrc, the core is drawn and extracted by
+Magic, and the search logic is compiled for ngspice's d_cosim with
+Verilator. `bash .ci/run` installs what the project uses and runs
+`make check` in a clean tree.
+
+Run each block's shortest bench at the crossings of the supply, temperature
+and passive ranges, outside CI (results in `doc/crossings.rst`):
+
+    make crossings
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the design
-machines. It runs every bench of `signoff/channel.toml` at the three locked
+machines. It checks the drawn core of `signoff/core.toml` (DRC, LVS,
+extraction and its loops), and runs every bench of `signoff/channel.toml` at
+the three locked
 corners (tt; ss at 1.62 V and -20 C; ff at 1.98 V and 70 C) and over eight
 fixed-seed mismatch samples where matching matters, and holds each figure to
 the specification. Its last line is the verdict, and only SIGNOFF PASS is
@@ -126,9 +181,11 @@ SiPM) and DONE.
 | `benches/` | ngspice decks, their Tcl post-processing, the SiPM model and the threshold bench |
 | `benches/blocks/` | block benches used while the cells were designed |
 | `tcl/measure.tcl` | the measurement library |
+| `layout/` | one Magic script a drawn cell, their drawing helpers and the merged extraction |
 | `tests/` | tcltest cases, the RTL test, planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design failures |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the extra corners |
+| `doc/` | design review, design failures and the crossings record |
 
 ## References
 
