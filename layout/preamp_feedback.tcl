@@ -676,24 +676,5 @@ port GAIN metal2 0 [expr {$y_gain_port - 0.15}] 0.6 [expr {$y_gain_port + 0.15}]
 port LS_DRIVE metal2 0 [expr {$y_drive_port - 0.15}] 0.6 [expr {$y_drive_port + 0.15}]
 port LS_GATE metal2 0 [expr {$dev(XM7,bar) - 0.15}] 0.6 [expr {$dev(XM7,bar) + 0.15}]
 
-# Report the size and check DRC in the default style. A check in the
-# drc(full) style before gds write drops the RPM implant from the
-# resistors, and signoff runs the full rules on the GDS.
-select top cell
-set bounds [box values]
-puts [format "preamp_feedback: %.3f x %.3f um" \
-    [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.005}] \
-    [expr {([lindex $bounds 3] - [lindex $bounds 1]) * 0.005}]]
-drc on
-drc check
-drc catchup
-units microns
-puts "preamp_feedback: Magic DRC errors [drc list count total]"
-foreach {why boxes} [drc listall why] {
-    puts "  $why: [llength $boxes] at [lrange $boxes 0 1]"
-}
-
-# Write the GDS
-puts "preamp_feedback: writing preamp_feedback.gds"
-gds write preamp_feedback
-quit -noprompt
+# Report, check and write the cell
+finish preamp_feedback

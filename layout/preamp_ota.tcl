@@ -723,22 +723,5 @@ port OUT metal2 0 [expr {$y_out - 0.3}] 0.3 [expr {$y_out + 0.3}]
 port VSS metal1 0 [expr {$y_bias_top}] 1.0 [expr {$y_sink_bottom}]
 port IB metal2 [expr {$x_ib - 0.2}] 0 [expr {$x_ib + 0.2}] 0.3
 
-# Report the size and check DRC in the default style
-select top cell
-set bounds [box values]
-puts [format "preamp_ota: %.3f x %.3f um" \
-    [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.005}] \
-    [expr {([lindex $bounds 3] - [lindex $bounds 1]) * 0.005}]]
-drc on
-drc check
-drc catchup
-units microns
-puts "preamp_ota: Magic DRC errors [drc list count total]"
-foreach {why boxes} [drc listall why] {
-    puts "  $why: [llength $boxes] at [lrange $boxes 0 1]"
-}
-
-# Write the GDS
-puts "preamp_ota: writing preamp_ota.gds"
-gds write preamp_ota
-quit -noprompt
+# Report, check and write the cell
+finish preamp_ota

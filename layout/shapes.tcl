@@ -49,3 +49,26 @@ proc place {name x y} {
     move to [um [expr {$x - $width / 2.0}]] [um [expr {$y - $height / 2.0}]]
     select clear
 }
+
+# Report the cell's size, check DRC and write the GDS. DRC is checked in the
+# default style, because a check in the drc(full) style before gds write
+# drops the RPM implant from the resistors. signoff runs the full rules on
+# the GDS.
+proc finish {cell} {
+    select top cell
+    set bounds [box values]
+    puts [format "$cell: %.3f x %.3f um" \
+        [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.005}] \
+        [expr {([lindex $bounds 3] - [lindex $bounds 1]) * 0.005}]]
+    drc on
+    drc check
+    drc catchup
+    units microns
+    puts "$cell: Magic DRC errors [drc list count total]"
+    foreach {why boxes} [drc listall why] {
+        puts "  $why: [llength $boxes] at [lrange $boxes 0 1]"
+    }
+    puts "$cell: writing $cell.gds"
+    gds write $cell
+    quit -noprompt
+}

@@ -276,24 +276,5 @@ port INN metal2 $x_edge [expr {$y_inn - 0.15}] [expr {$x_edge + 0.3}] [expr {$y_
 port IB metal2 $x_edge [expr {$y_ib - 0.15}] [expr {$x_edge + 0.3}] [expr {$y_ib + 0.15}]
 port OUT metal2 [expr {$x_out - 0.1}] [expr {$y_out_track - 0.15}] [expr {$x_out + 0.1}] [expr {$y_out_track + 0.15}]
 
-# Report the size and check DRC in the default style. A check in the
-# drc(full) style before gds write drops the RPM implant from the resistor,
-# and signoff runs the full rules on the GDS.
-select top cell
-set bounds [box values]
-puts [format "trim_buffer: %.3f x %.3f um" \
-    [expr {([lindex $bounds 2] - [lindex $bounds 0]) * 0.005}] \
-    [expr {([lindex $bounds 3] - [lindex $bounds 1]) * 0.005}]]
-drc on
-drc check
-drc catchup
-units microns
-puts "trim_buffer: Magic DRC errors [drc list count total]"
-foreach {why boxes} [drc listall why] {
-    puts "  $why: [llength $boxes] at [lrange $boxes 0 1]"
-}
-
-# Write the GDS
-puts "trim_buffer: writing trim_buffer.gds"
-gds write trim_buffer
-quit -noprompt
+# Report, check and write the cell
+finish trim_buffer
