@@ -133,11 +133,11 @@ tt come from the walk deck with PA and FAST probed, on the schematic.
      - Low-Vt halves (nfet_01v8_lvt 60 um, pfet_01v8_lvt 120 um at L
        0.35 um), under 250 ohm from 0.3 to 1.3 V. INL 0.076 % at ss_cold.
    * - Active power 3.0000 mW at tt (channel bench), on the limit.
-     - Drawn as 25 um fingers, the tail and sinks carried about 10 % more
-       than their ratio to the 8 um and 5 um reference fingers, 0.77 mA of
-       tail and 0.14 mA a branch.
-     - Tail 2 x 1125 um and sinks 6 x 875 um: 0.72 mA of tail and 0.1 mA a
-       branch, 2.77 mW.
+     - Drawn as 25 um fingers, the sinks carried about 5 % and the tail
+       about 2 % more than their ratios to the 5 um and 8 um reference
+       fingers, 0.76 mA of tail and 0.14 mA a branch.
+     - Tail 2 x 1128 um and sinks 6 x 875.2 um, in fingers of 23.5 and
+       21.88 um: 0.72 mA of tail and 0.1 mA a branch, 2.77 mW.
 
 Trim chain and bias
 -------------------

@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 1220 -730 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 1180 -700 0 0 {name=l38 lab=pt}
 C {devices/lab_pin.sym} 1220 -670 0 1 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 1220 -700 0 1 {name=l40 lab=VDD}
-T {35x M5, L 2 um against DIBL; its 23.5 um fingers give about 10 % more current than the ratio} 1260 -660 0 0 0.2 0.2 {}
+T {35x M5, L 2 um against DIBL} 1260 -660 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -700 0 0 {name=M11 L=2 W=1128 nf=48 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -730 0 1 {name=l41 lab=VDD}
@@ -124,13 +124,13 @@ C {devices/lab_pin.sym} 1620 -670 0 1 {name=l43 lab=tail}
 C {devices/lab_pin.sym} 1620 -700 0 1 {name=l44 lab=VDD}
 T {35x M5, second half} 1660 -660 0 0 0.2 0.2 {}
 
-T {input pair, 3 mm a side, gm/Id about 19} 0 -400 0 0 0.3 0.3 {}
+T {input pair, 3 mm a side, gm/Id about 18} 0 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M12 L=0.5 W=750 nf=30 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l45 lab=tail}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l46 lab=INP}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l47 lab=f1}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l48 lab=VDD}
-T {quarter of the REF side, 94 uA, 25 um fingers} 60 -260 0 0 0.2 0.2 {}
+T {quarter of the REF side, 90 uA, 25 um fingers} 60 -260 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M13 L=0.5 W=750 nf=30 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l49 lab=tail}
@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 20 -130 0 1 {name=l61 lab=tail}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l62 lab=INN}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l63 lab=f2}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l64 lab=VDD}
-T {quarter of the IN side, 94 uA} 60 -60 0 0 0.2 0.2 {}
+T {quarter of the IN side, 90 uA} 60 -60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=M17 L=0.5 W=750 nf=30 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l65 lab=tail}
@@ -187,7 +187,7 @@ C {devices/lab_pin.sym} 820 270 0 1 {name=l77 lab=f1}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l78 lab=sink_gate}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l80 lab=VSS}
-T {third of a sink, 14.6x M1, L 3 um and weak inversion for 0.15 V} 860 340 0 0 0.2 0.2 {}
+T {third of a sink, 14.6x M1 and about 6 % more for its wider fingers, L 3 um and weak inversion for 0.15 V} 860 340 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M21 L=3 W=875.2 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l81 lab=f1}
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 1220 730 0 1 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 1220 700 0 1 {name=l128 lab=VSS}
 T {as M20} 1260 740 0 0 0.2 0.2 {}
 
-T {cascodes and load, 0.125 mA a branch} 2000 -800 0 0 0.3 0.3 {}
+T {cascodes and load, 0.1 mA a branch} 2000 -800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=M24 L=1.5 W=600 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 70 0 1 {name=l93 lab=d1}
 C {devices/lab_pin.sym} 1980 100 0 0 {name=l94 lab=vcn}
