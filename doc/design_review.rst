@@ -89,7 +89,10 @@ Findings on the plan
        in 200 um by 150 um.
      - minor
      - The core is planned at 250 um by 200 um.
-     - The core's area figure, once it is drawn. The layout is not drawn yet.
+     - The cells' area figures in ``signoff run`` of ``signoff/core.toml``:
+       40124, 37022 and 1537 um2, about 78,700 um2 in all, which still
+       exceeds the plan's 250 um by 200 um, because the folding sinks grew
+       with the tail current before layout.
    * - 9
      - A REF filter capacitor under about 4 pF lets the input pair's gate
        charge at PP_EN move IN by more than 20 mV.
