@@ -91,8 +91,9 @@ Findings on the plan
      - The core is planned at 250 um by 200 um.
      - The cells' area figures in ``signoff run`` of ``signoff/core.toml``:
        40124, 37022 and 1537 um2, about 78,700 um2 in all, which still
-       exceeds the plan's 250 um by 200 um, because the folding sinks grew
-       with the tail current before layout.
+       exceeds the plan's 250 um by 200 um. The OTA's gate area alone is
+       about 30,000 um2 and the feedback cell's array of 45 units, dummies
+       included, about 28,000 um2.
    * - 9
      - A REF filter capacitor under about 4 pF lets the input pair's gate
        charge at PP_EN move IN by more than 20 mV.

@@ -94,7 +94,8 @@ the bench `core` on the extracted cells alone.
 | trim_buffer | 49.0 x 31.4 um | 1537 um2 | input pair ABBA with dummies inside its own guard ring |
 
 The three cells take about 78,700 um2, more than the 250 x 200 um of the
-plan, because the frozen folding sinks alone hold 18,000 um2 of gate.
+plan: the OTA's gate area alone is about 30,000 um2, and the array of 45
+capacitor units, dummies included, about 28,000 um2.
 
 The bench `core` prints the extracted wiring capacitance of IN and PA,
 summed over preamp_ota and preamp_feedback: every capacitor that Magic
