@@ -278,5 +278,6 @@ Drawn core
      - The cells are extracted by layout/extract.tcl with parallel fingers
        merged into one device with a multiplier (m, and the kit's mult for
        its mismatch). It keeps all 6.44 pF of the OTA's wiring capacitance
-       that Magic finds, and signoff's pex check holds it to the layout.
+       that Magic finds, and signoff's pex check holds it to the schematic
+       and to at least half of that capacitance.
        One threshold trial at tt went from 9.2 s to 2.0 s.

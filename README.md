@@ -110,9 +110,10 @@ which is mostly the two shaper inputs and Cf_HG. Both figures are from the
 
 The benches simulate the cells as extracted by `layout/extract.tcl`
 (`make pex`), a Magic extraction that merges parallel fingers into one
-device with a multiplier and keeps every parasitic capacitor. signoff's own
-check compares it with the layout (6443 fF of wiring in the OTA, the same as
-Magic's finger-by-finger extraction).
+device with a multiplier and keeps every parasitic capacitor. signoff's pex
+check holds it to the schematic and to at least half of the wiring
+capacitance that Magic finds in the layout. It carries all of it: 6443 fF in
+the OTA, the same as Magic's finger-by-finger extraction.
 
 ## Commands
 
