@@ -29,10 +29,10 @@ build/%.spice: xschem/%.sch xschem/%.sym | build
 # whatever else it writes stays there.
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/shapes.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	test -s $@
 
 # Extract each drawn cell with its parallel fingers merged, for the benches
