@@ -140,16 +140,6 @@ proc mos {name device x y w l nf} {
     set dev($name,ring_half_x) [expr {$nf * $pitch / 2.0 + 0.57}]
 }
 
-proc stripe {name index} {
-    global dev
-    return [expr {$dev($name,x) + ($index - $dev($name,nf) / 2.0) * $dev($name,pitch)}]
-}
-
-proc gate {name index} {
-    global dev
-    return [expr {$dev($name,x) + ($index - ($dev($name,nf) + 1) / 2.0) * $dev($name,pitch)}]
-}
-
 # Join the gate pads of fingers first..last on one side into a bar. Two
 # sided devices have top pads on even fingers and bottom pads on odd ones.
 proc gate_bar {name first last {side top}} {
@@ -163,14 +153,6 @@ proc gate_bar {name first last {side top}} {
         set y2 $dev($name,bottom_pad_high)
     }
     rect metal1 [expr {[gate $name $first] - $half}] $y1 [expr {[gate $name $last] + $half}] $y2
-}
-
-# Run a stripe down into the guard ring below it.
-proc source_to_ring {name index} {
-    global dev
-    set x [stripe $name $index]
-    rect metal1 [expr {$x - 0.115}] [expr {$dev($name,ring_bottom) - 0.1}] \
-        [expr {$x + 0.115}] $dev($name,bottom)
 }
 
 # Draw a metal2 track at height y from x1 to x2 and drop via1 onto stripes.

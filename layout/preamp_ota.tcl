@@ -65,16 +65,6 @@ proc ring_height {kind w pads} {
     return [expr {$w / 2.0 + ($pads eq "both" ? $kit($kind,both) : $kit($kind,one))}]
 }
 
-proc stripe {name index} {
-    global dev
-    return [expr {$dev($name,x) + ($index - $dev($name,nf) / 2.0) * $dev($name,pitch)}]
-}
-
-proc gate {name index} {
-    global dev
-    return [expr {$dev($name,x) + ($index - ($dev($name,nf) + 1) / 2.0) * $dev($name,pitch)}]
-}
-
 # Join the gate pads of fingers first..last on one side into a bar.
 proc bar {name first last side} {
     global dev

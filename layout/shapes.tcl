@@ -50,6 +50,28 @@ proc place {name x y} {
     select clear
 }
 
+# Find a generated MOSFET's source or drain stripe and its gate fingers by
+# index. Each script records the device's centre x, fingers nf and finger
+# pitch in dev(NAME,x), dev(NAME,nf) and dev(NAME,pitch).
+proc stripe {name index} {
+    global dev
+    return [expr {$dev($name,x) + ($index - $dev($name,nf) / 2.0) * $dev($name,pitch)}]
+}
+
+proc gate {name index} {
+    global dev
+    return [expr {$dev($name,x) + ($index - ($dev($name,nf) + 1) / 2.0) * $dev($name,pitch)}]
+}
+
+# Run a stripe down into the guard ring below it, for devices that record
+# dev(NAME,bottom) and dev(NAME,ring_bottom).
+proc source_to_ring {name index} {
+    global dev
+    set x [stripe $name $index]
+    rect metal1 [expr {$x - 0.115}] [expr {$dev($name,ring_bottom) - 0.1}] \
+        [expr {$x + 0.115}] $dev($name,bottom)
+}
+
 # Report the cell's size, check DRC and write the GDS. DRC is checked in the
 # default style, because a check in the drc(full) style before gds write
 # drops the RPM implant from the resistors. signoff runs the full rules on

@@ -35,6 +35,7 @@ proc device {name kind x y w nf bottom_pads} {
     global dev shape pitch
     set dev($name,x) $x
     set dev($name,nf) $nf
+    set dev($name,pitch) $pitch
     set shift [expr {$bottom_pads ? 0 : $shape($kind,shift)}]
     set ring [ring_half $kind $w $bottom_pads]
     set dev($name,bottom) [expr {$y + $shift - $w / 2.0}]
@@ -47,16 +48,6 @@ proc device {name kind x y w nf bottom_pads} {
     set dev($name,bottom_pad_low) [expr {$dev($name,bottom_pad_high) - 0.23}]
     set dev($name,ring_top) [expr {$y + $ring}]
     set dev($name,ring_bottom) [expr {$y - $ring}]
-}
-
-proc stripe {name index} {
-    global dev pitch
-    return [expr {$dev($name,x) + ($index - $dev($name,nf) / 2.0) * $pitch}]
-}
-
-proc gate {name index} {
-    global dev pitch
-    return [expr {$dev($name,x) + ($index - ($dev($name,nf) + 1) / 2.0) * $pitch}]
 }
 
 # Join the top gate pads of fingers first..last into one bar.
@@ -81,14 +72,6 @@ proc dummy_to_stripe {name index side} {
     set x [gate $name $index]
     set edge [expr {[stripe $name [expr {$index + ($side > 0 ? 0 : -1)}]] + 0.115 * $side}]
     rect metal1 $edge [expr {$dev($name,top) - 0.3}] $x [expr {$dev($name,pad_low) + 0.1}]
-}
-
-# Run a source stripe down into the guard ring below it.
-proc source_to_ring {name index} {
-    global dev
-    set x [stripe $name $index]
-    rect metal1 [expr {$x - 0.115}] [expr {$dev($name,ring_bottom) - 0.1}] \
-        [expr {$x + 0.115}] $dev($name,bottom)
 }
 
 # Draw a metal2 track at height y from x1 to x2 and drop via1 onto stripes.
