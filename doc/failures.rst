@@ -131,7 +131,8 @@ tt come from the walk deck with PA and FAST probed, on the schematic.
        1.62 V and -20 C (8 kohm), right where PA rests at that code, so
        Cf_LG was disconnected for small signals.
      - Low-Vt halves (nfet_01v8_lvt 60 um, pfet_01v8_lvt 120 um at L
-       0.35 um), under 250 ohm from 0.3 to 1.3 V. INL 0.076 % at ss_cold.
+       0.35 um), at most 165 ohm from 0.3 to 1.3 V at ss_cold (operating
+       points, 0.9 V worst). INL 0.076 % at ss_cold.
    * - Active power 3.0000 mW at tt (channel bench), on the limit.
      - Drawn as 25 um fingers, the sinks carried about 5 % and the tail
        about 2 % more than their ratios to the 5 um and 8 um reference
