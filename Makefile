@@ -11,7 +11,7 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PEX      := $(DRAWN:%=build/pex/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout pex rtl check test test-tcl test-rtl channel signoff crossings clean
+.PHONY: all netlists layout pex rtl check test test-tcl test-rtl channel signoff crossings datasheet plots clean
 
 all: netlists layout pex rtl
 
@@ -83,6 +83,28 @@ CROSSINGS := ff_low_supply,ss_hot,ss_passives_low,ff_passives_high
 crossings: all
 	signoff sim crossings/crossings.toml startup stability trim gain walk noise threshold \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# Datasheet figures beyond the specification's rows, outside CI: fast-path
+# noise, high-gain range, power-up and standby, and slow pulses at the three
+# corners, then the DC current from the SiPM at ss_cold.
+datasheet: all
+	signoff sim datasheet/datasheet.toml fast_noise hg_range power_up pulses \
+	  --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet
+	signoff sim datasheet/datasheet.toml dark_current --corner ss_cold --samples 0 \
+	  --out build/datasheet-dark
+
+# The datasheet's plots, from the last sign-off run of the channel and the
+# datasheet run. gnuplot comes from Debian's packages.
+SIGNOFF_SPEC := build/signoff/channel/spec
+PLOTS        := pulses linearity trim threshold noise
+
+plots:
+	command -v gnuplot >/dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox
+	tclsh doc/plots/data.tcl $(SIGNOFF_SPEC) build/datasheet/spec build/plots
+	for plot in $(PLOTS); do \
+	  gnuplot -e "run='$(SIGNOFF_SPEC)'" -e "data='build/plots'" -e "out='doc/plots'" doc/plots/$$plot.gp || exit 1; \
+	done
+	$(PYTHON_EXE) doc/plots/core.py build/layout doc/plots/core.png
 
 build:
 	mkdir -p build

@@ -3,12 +3,15 @@
 * The channel with its SiPM and anode filter, the trim code of the global
 * parameter trim, VTH from a 0.5 V reference with 100 ohm, and the loads on
 * SLOW (2 pF) and TRIG (20 fF). Control inputs come through 1 kohm. Trim bits
-* follow VDD, so that they never lead a supply ramp.
-.subckt fixture VDD VSS FIRE GAIN_IN PP_EN_IN FINE3_IN FINE2_IN FINE1_IN FINE0_IN SLOW TRIG
+* follow VDD, so that they never lead a supply ramp. The parameter
+* idark is a DC current through the SiPM (dark counts and background light),
+* zero unless a bench sets it.
+.subckt fixture VDD VSS FIRE GAIN_IN PP_EN_IN FINE3_IN FINE2_IN FINE1_IN FINE0_IN SLOW TRIG idark=0
 xchan VDD VSS in trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 gain pp_en vth
 + fine3 fine2 fine1 fine0 SLOW TRIG channel
 xsipm in anode FIRE sipm
 xhv anode VSS sipm_bias
+idark in anode {idark}
 
 * trim code
 et7 t7 VSS VDD VSS {floor(trim/128) - 2*floor(trim/256)}

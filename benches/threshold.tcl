@@ -163,6 +163,19 @@ foreach trim $trims {
         dict set threshold $code [measure::bisect [list trial $code] 0.0 3.0 $tolerance]
         puts "threshold: trim $trim, code $code fires at [format %.3f [dict get $threshold $code]] pe"
     }
+
+    # keep the levels and thresholds for the datasheet's plot
+    set table [open [file join $dir levels_$trim.txt] w]
+    for {set code 0} {$code < 16} {incr code} {
+        puts $table "$code [lindex $levels $code] [expr {$code == $found}]"
+    }
+    close $table
+    set table [open [file join $dir fires_$trim.txt] w]
+    dict for {code charge} $threshold {
+        puts $table "$code $charge [expr {$code == $found}]"
+    }
+    close $table
+
     lappend errors [expr {abs([dict get $threshold $found] - $target)}]
     lappend untrimmed [dict get $threshold 8]
     lappend covers [expr {min($target - [dict get $threshold 0], [dict get $threshold 15] - $target)}]

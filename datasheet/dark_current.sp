@@ -1,0 +1,34 @@
+Low-gain range against DC current from the SiPM, at trim code 255
+.include $ROOT/spice/channel.spice
+.include $ROOT/benches/sipm.spice
+.include $ROOT/benches/fixture.spice
+.param trim=255 vth=0.5 npe=1
+
+vsupply vdd 0 {vdd}
+xfix vdd 0 fire gain pp_en fine3 fine2 fine1 fine0 slow trig fixture
+egain gain 0 0 0 0
+epp pp_en 0 vdd 0 1
+efine3 fine3 0 vdd 0 1
+efine2 fine2 0 vdd 0 1
+efine1 fine1 0 vdd 0 1
+efine0 fine0 0 vdd 0 1
+
+* npe photoelectrons at 200 ns
+vfire fire 0 pwl(0 0 200n 0 200.5n {npe})
+
+* Each charge starts from the operating point at its DC current.
+.control
+set num_threads=1
+save v(slow) v(xfix.xchan.pa)
+foreach current 0 0.25 0.5 0.75 1 1.5 2
+  alterparam fixture idark = {$current}u
+  foreach n 1 2 5 10 20 50 100 200
+    alterparam npe = $n
+    reset
+    tran 0.5n 1.5u 0 2n
+    set file = dark_{$current}_{$n}.txt
+    wrdata $file v(slow) v(xfix.xchan.pa)
+  end
+end
+.endc
+.end

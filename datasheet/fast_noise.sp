@@ -1,0 +1,36 @@
+Fast-path noise at FAST and its noise-trigger rate
+.include $ROOT/spice/channel.spice
+.include $ROOT/benches/sipm.spice
+.include $ROOT/benches/fixture.spice
+.param trim=0 vth=0.5
+.option sparse
+
+vsupply vdd 0 {vdd}
+xfix vdd 0 fire gain pp_en fine3 fine2 fine1 fine0 slow trig fixture
+egain gain 0 vdd 0 1
+epp pp_en 0 vdd 0 1
+efine3 fine3 0 vdd 0 1
+efine2 fine2 0 vdd 0 1
+efine1 fine1 0 vdd 0 1
+efine0 fine0 0 vdd 0 1
+
+* one photoelectron at 200 ns for the signal
+vfire fire 0 pwl(0 0 200n 0 200.5n 1) ac 1
+
+.control
+set num_threads=1
+save v(xfix.xchan.fast)
+foreach code 0 255
+  alterparam trim = $code
+  reset
+  tran 0.2n 400n 0 0.5n
+  set file = fast_{$code}.txt
+  wrdata $file v(xfix.xchan.fast)
+  noise v(xfix.xchan.fast) vfire dec 20 1k 2g
+  setplot noise1
+  set file = fast_noise_{$code}.txt
+  wrdata $file onoise_spectrum
+  destroy all
+end
+.endc
+.end

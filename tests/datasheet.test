@@ -1,0 +1,143 @@
+# Datasheet measurement tests
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. tcl datasheet.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# flat density from 0 to band, finely sampled
+proc flat {density band count} {
+    set frequencies {}
+    set densities {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend frequencies [expr {$band * $i / double($count)}]
+        lappend densities $density
+    }
+    return [list $frequencies $densities]
+}
+
+puts "datasheet: noise triggers"
+
+test rice-flat {flat band: rms, zero rate B/sqrt(3), rate at two rms} -body {
+    lassign [flat 1e-6 1e6 1000] frequencies densities
+    lassign [datasheet::rice_rate $frequencies $densities 2e-3] rms zero rate
+    list [near $rms 1e-3 1e-9] [near $zero [expr {1e6 / sqrt(3)}] 5.0] \
+        [near $rate [expr {1e6 / sqrt(3) * exp(-2)}] 1.0]
+} -result {1 1 1}
+
+test rice-double {twice the density: twice the rms, the same zero rate} -body {
+    lassign [flat 1e-6 1e6 100] frequencies densities
+    lassign [flat 2e-6 1e6 100] - doubled
+    lassign [datasheet::rice_rate $frequencies $densities 0] rms_one zero_one
+    lassign [datasheet::rice_rate $frequencies $doubled 0] rms_two zero_two
+    list [near [expr {$rms_two / $rms_one}] 2.0 1e-9] [near $zero_two $zero_one 1e-6]
+} -result {1 1}
+
+test rice-level {a higher level gives fewer crossings} -body {
+    lassign [flat 1e-6 1e6 100] frequencies densities
+    set low [lindex [datasheet::rice_rate $frequencies $densities 1e-3] 2]
+    set high [lindex [datasheet::rice_rate $frequencies $densities 3e-3] 2]
+    near [expr {$low / $high}] [expr {exp(4)}] 1e-6
+} -result 1
+
+test rice-below {a level below the mean fails} -body {
+    lassign [flat 1e-6 1e6 10] frequencies densities
+    datasheet::rice_rate $frequencies $densities -1e-3
+} -returnCodes error -match glob -result {*above the mean}
+
+test rice-garbled {a word fails} -body {
+    datasheet::rice_rate {0 1e6} {1e-6 nan} 1e-3
+} -returnCodes error -match glob -result {*not a number*}
+
+test rice-order {frequencies that fall fail} -body {
+    datasheet::rice_rate {1e6 0} {1e-6 1e-6} 1e-3
+} -returnCodes error -match glob -result {*must rise}
+
+puts "datasheet: linear range"
+
+test range-knee {the 1 % point lies between the last charge inside and the first outside} -body {
+    lassign [datasheet::linear_range {1 2 4 8 16} {10 20 40 79 150} 1.0] charge inside
+    list [near $charge 7.2 1e-9] $inside
+} -result {1 0}
+
+test range-inside {every charge inside gives the largest as a lower bound} -body {
+    datasheet::linear_range {1 2 4} {10 20 40.1} 1.0
+} -result {4 1}
+
+test range-expansion {a peak above the line counts as well} -body {
+    lassign [datasheet::linear_range {1 2 4 8} {10 20 40 81.6} 1.0] charge inside
+    list [near $charge 6.0 1e-9] $inside
+} -result {1 0}
+
+test range-sign {a negative peak fails} -body {
+    datasheet::linear_range {1 2 4} {-10 -20 -40} 1.0
+} -returnCodes error -match glob -result {*no positive peak}
+
+test range-order {charges that fall fail} -body {
+    datasheet::linear_range {4 2 1} {40 20 10} 1.0
+} -returnCodes error -match glob -result {*must rise}
+
+test range-garbled {a missing peak fails} -body {
+    datasheet::linear_range {1 2 4} {10 20} 1.0
+} -returnCodes error -match glob -result {*}
+
+puts "datasheet: settling"
+
+test settle-exponential {an exponential settles to 1 % at 4.6 tau} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 10000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        lappend values [expr {1.0 - exp(-$t / 1e-6)}]
+    }
+    near [datasheet::settle_time $times $values 1.0 0.01] [expr {1e-6 * log(100)}] 2e-9
+} -result 1
+
+test settle-falling {a falling approach settles the same} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 10000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        lappend values [expr {2.0 + exp(-$t / 2e-6)}]
+    }
+    near [datasheet::settle_time $times $values 2.0 0.01] [expr {2e-6 * log(100)}] 2e-9
+} -result 1
+
+test settle-tolerance {a tolerance of zero fails} -body {
+    datasheet::settle_time {0 1} {0 1} 1 0
+} -returnCodes error -match glob -result {*positive}
+
+test crossing-last {the last edge of either direction} -body {
+    set times {0 1 2 3 4 5 6}
+    list [datasheet::last_crossing $times {0 1 1 0 0 0 0} 0.5] \
+        [datasheet::last_crossing $times {0 0 0 0 1 1 1} 0.5]
+} -result {2.5 3.5}
+
+test crossing-none {no edge gives the first time} -body {
+    datasheet::last_crossing {0 1 2} {0 0 0} 0.5
+} -result 0
+
+puts "datasheet: largest within a limit"
+
+test within-interpolated {the limit is met between two points} -body {
+    datasheet::largest_within {0 1 2} {0.1 0.5 2.0} 1.5
+} -result {1.6666666666666665 0}
+
+test within-all {every point inside gives the last} -body {
+    datasheet::largest_within {0 1 2} {0.1 0.5 1.0} 1.5
+} -result {2 1}
+
+test within-first {a first point outside fails} -body {
+    datasheet::largest_within {0 1 2} {2.0 0.5 1.0} 1.5
+} -returnCodes error -match glob -result {*first point*}
+
+test within-garbled {a word fails} -body {
+    datasheet::largest_within {0 1 x} {0.1 0.5 1.0} 1.5
+} -returnCodes error -match glob -result {*not a number*}
+
+cleanupTests
