@@ -11,9 +11,9 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PEX      := $(DRAWN:%=build/pex/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout pex rtl check test test-tcl test-rtl channel signoff crossings clean
+.PHONY: all netlists layout pex rtl model model-linearity model-train check test test-tcl test-rtl channel signoff crossings clean
 
-all: netlists layout pex rtl
+all: netlists layout pex rtl model
 
 netlists: $(NETLISTS)
 
@@ -52,6 +52,14 @@ $(COSIM): rtl/thr_search_cosim.sv rtl/thr_search.sv
 	rm -rf build/rtl && mkdir -p build/rtl
 	cp rtl/thr_search_cosim.sv build/rtl/thr_search_cosim.v
 	cd build/rtl && ngspice vlnggen thr_search_cosim.v ../../rtl/thr_search.sv
+	test -f $@
+
+# Compile the slow-path model for ngspice's OSDI
+model: build/model/slow_path.osdi
+
+build/model/slow_path.osdi: model/slow_path.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 	test -f $@
 
 # the test command: measurement and logic tests, then the whole sign-off of
