@@ -11,7 +11,7 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PEX      := $(DRAWN:%=build/pex/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout pex rtl model model-linearity model-train check test test-tcl test-rtl channel signoff crossings clean
+.PHONY: all netlists layout pex rtl model model-fit model-linearity model-train check test test-tcl test-rtl channel signoff crossings clean
 
 all: netlists layout pex rtl model
 
@@ -91,6 +91,23 @@ CROSSINGS := ff_low_supply,ss_hot,ss_passives_low,ff_passives_high
 crossings: all
 	signoff sim crossings/crossings.toml startup stability trim gain walk noise threshold \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# Long records on the slow-path model, outside CI. The model's parameters are
+# fitted first by the bench model at each corner, into build/model-fit.
+MODEL_CORNERS := tt,ss_cold,ff_hot
+
+model-fit: all
+	rm -rf build/model-fit
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --out build/model-fit
+	for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
+	  test -f build/model-fit/spec/model/$$corner/slow_path_model.spice || { echo "no model fit at $$corner"; exit 1; }; \
+	done
+
+model-linearity: model-fit
+	tclsh benches/model_records.tcl linearity build/model-fit/spec/model build/model-linearity
+
+model-train: model-fit
+	tclsh benches/model_records.tcl train build/model-fit/spec/model build/model-train
 
 build:
 	mkdir -p build
