@@ -134,6 +134,11 @@ Magic, and the search logic is compiled for ngspice's d_cosim with
 Verilator. `bash .ci/run` installs what the project uses and runs
 `make check` in a clean tree.
 
+Run the long records of the slow path on its Verilog-A model, fitted at the
+three corners, outside CI (results in `doc/model.rst`):
+
+    make model-linearity model-train
+
 Run each block's shortest bench at the crossings of the supply, temperature
 and passive ranges, outside CI (results in `doc/crossings.rst`):
 
@@ -183,11 +188,13 @@ SiPM) and DONE.
 | `benches/` | ngspice decks, their Tcl post-processing, the SiPM model and the threshold bench |
 | `benches/blocks/` | block benches used while the cells were designed |
 | `tcl/measure.tcl` | the measurement library |
+| `tcl/fit.tcl` | the parameter fit of the slow-path model |
+| `model/` | the Verilog-A model of the slow path |
 | `layout/` | one Magic script a drawn cell, their drawing helpers and the merged extraction |
 | `tests/` | tcltest cases, the RTL test, planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the extra corners |
-| `doc/` | design review, design failures and the crossings record |
+| `doc/` | design review, design failures, the crossings record and the slow-path model |
 
 ## References
 
