@@ -11,9 +11,10 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PEX      := $(DRAWN:%=build/pex/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout pex rtl check test test-tcl test-rtl channel signoff crossings datasheet plots clean
+.PHONY: all netlists layout pex rtl model model-fit model-linearity model-train check test test-tcl test-rtl \
+        channel signoff crossings datasheet plots clean
 
-all: netlists layout pex rtl
+all: netlists layout pex rtl model
 
 netlists: $(NETLISTS)
 
@@ -54,6 +55,14 @@ $(COSIM): rtl/thr_search_cosim.sv rtl/thr_search.sv
 	cd build/rtl && ngspice vlnggen thr_search_cosim.v ../../rtl/thr_search.sv
 	test -f $@
 
+# Compile the slow-path model for ngspice's OSDI
+model: build/model/slow_path.osdi
+
+build/model/slow_path.osdi: model/slow_path.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	test -f $@
+
 # the test command: measurement and logic tests, then the whole sign-off of
 # every configuration
 check: all test
@@ -83,6 +92,23 @@ CROSSINGS := ff_low_supply,ss_hot,ss_passives_low,ff_passives_high
 crossings: all
 	signoff sim crossings/crossings.toml startup stability trim gain walk noise threshold \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# Long records on the slow-path model, outside CI. The model's parameters are
+# fitted first by the bench model at each corner, into build/model-fit.
+MODEL_CORNERS := tt,ss_cold,ff_hot
+
+model-fit: all
+	rm -rf build/model-fit
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) --out build/model-fit
+	for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
+	  test -f build/model-fit/spec/model/$$corner/slow_path_model.spice || { echo "no model fit at $$corner"; exit 1; }; \
+	done
+
+model-linearity: model-fit
+	tclsh benches/model_records.tcl linearity build/model-fit/spec/model build/model-linearity
+
+model-train: model-fit
+	tclsh benches/model_records.tcl train build/model-fit/spec/model build/model-train
 
 # Datasheet figures beyond the specification's rows, outside CI: fast-path
 # noise, high-gain range, power-up and standby, and slow pulses at the three
