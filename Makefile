@@ -11,7 +11,7 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PEX      := $(DRAWN:%=build/pex/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout pex rtl check test test-tcl test-rtl channel signoff crossings clean
+.PHONY: all netlists layout pex rtl check test test-tcl test-rtl logic reset flow channel signoff crossings clean
 
 all: netlists layout pex rtl
 
@@ -64,9 +64,24 @@ test: test-tcl test-rtl
 test-tcl:
 	tclsh tests/all.tcl
 
-test-rtl: | build
-	iverilog -g2012 -Wall -o build/thr_search_tb.vvp tests/rtl/thr_search_tb.sv rtl/thr_search.sv
-	vvp -n build/thr_search_tb.vvp
+test-rtl: logic reset
+
+# The search logic's bench around the fast-path model, and its reset test.
+# Each prints its count, which must be 0 here.
+logic: | build
+	tclsh benches/logic.tcl > build/logic.log || { cat build/logic.log; exit 1; }
+	grep -v '^FAIL' build/logic.log | tail -12
+	@grep -qx 'failures = 0' build/logic.log || { grep '^FAIL' build/logic.log; exit 1; }
+
+reset: | build
+	tclsh benches/reset.tcl > build/reset.log || { cat build/reset.log; exit 1; }
+	tail -4 build/reset.log
+	@grep -qx 'unknowns = 0' build/reset.log || { cat build/reset.log; exit 1; }
+
+# The search logic through OpenROAD-flow-scripts into build/flow, a few
+# minutes on two cores
+flow:
+	bash flow/run.sh
 
 # the channel at the typical corner
 channel: all
