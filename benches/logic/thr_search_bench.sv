@@ -130,20 +130,24 @@ module thr_search_bench;
     // settle time when that trial wants it high before CAL.
     task automatic respond();
         int delay, next;
-        if (trial > 3) return;
-        delay = response[trial];
-        next = (trial < 3) ? response[trial + 1] : NONE;
-        trial++;
-        if (delay >= 0) fork pulse_after(delay); join_none
-        if (delay == HIGH) fork level_after(100, 1'b0); join_none
-        if (next == HIGH) fork level_after(700, 1'b1); join_none
+        if (trial <= 3) begin
+            delay = response[trial];
+            next = (trial < 3) ? response[trial + 1] : NONE;
+            trial++;
+            if (delay >= 0) fork pulse_after(delay); join_none
+            if (delay == HIGH) fork level_after(100, 1'b0); join_none
+            if (next == HIGH) fork level_after(700, 1'b1); join_none
+        end
     endtask
 
     always @(posedge cal) if (source == DIRECTED) respond();
 
     task automatic directed(input string name, input int r3, r2, r1, r0);
         source = DIRECTED;
-        response = '{r3, r2, r1, r0};
+        response[0] = r3;
+        response[1] = r2;
+        response[2] = r1;
+        response[3] = r0;
         trial = 0;
         directed_trig = (r3 == HIGH);
         search(name, {r3 != NONE, r2 != NONE, r1 != NONE, r0 != NONE});
