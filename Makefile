@@ -78,12 +78,12 @@ test-rtl: logic reset
 # The search logic's bench around the fast-path model, and its reset test.
 # Each prints its count, which must be 0 here.
 logic: | build
-	tclsh benches/logic.tcl > build/logic.log || { cat build/logic.log; exit 1; }
+	tclsh benches/rtl.tcl logic > build/logic.log || { cat build/logic.log; exit 1; }
 	grep -v '^FAIL' build/logic.log | tail -12
 	@grep -qx 'failures = 0' build/logic.log || { grep '^FAIL' build/logic.log; exit 1; }
 
 reset: | build
-	tclsh benches/reset.tcl > build/reset.log || { cat build/reset.log; exit 1; }
+	tclsh benches/rtl.tcl reset > build/reset.log || { cat build/reset.log; exit 1; }
 	tail -4 build/reset.log
 	@grep -qx 'unknowns = 0' build/reset.log || { cat build/reset.log; exit 1; }
 

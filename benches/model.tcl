@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root tcl fit.tcl]
+source [file join $root tcl batch.tcl]
 
 set dir $env(SIGNOFF_DIR)
 cd $dir
@@ -15,25 +16,9 @@ set large_charge 200
 set pulse_time 200.25e-9
 set charge_per_volt 44.06e-15
 
-# Run one deck in batch and fail on any ngspice error.
+# run one deck in batch
 proc simulate {name text} {
-    global dir
-    set deck [file join $dir $name.sp]
-    set log [file join $dir $name.log]
-    set channel [open $deck w]
-    puts $channel $text
-    close $channel
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        error "model: ngspice failed on $name.sp: $message"
-    }
-    set channel [open $log r]
-    set lines [read $channel]
-    close $channel
-    foreach line [split $lines \n] {
-        if {[regexp -nocase {^\s*error|simulation interrupted|aborted|doAnalyses} $line]} {
-            error "model: ngspice on $name.sp: $line"
-        }
-    }
+    batch::simulate $::dir model $name $text
 }
 
 proc table {name columns} {

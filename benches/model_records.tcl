@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl batch.tcl]
 
 lassign $argv record fit_dir out_dir
 if {$record ni {linearity train} || $out_dir eq ""} {
@@ -19,25 +20,9 @@ if {![file exists $osdi]} {
 file mkdir $out_dir
 set pulse_time 200e-9
 
-# Run one deck in batch from $out_dir and fail on any ngspice error.
+# run one deck in batch
 proc simulate {name text} {
-    global out_dir
-    set deck [file join $out_dir $name.sp]
-    set log [file join $out_dir $name.log]
-    set channel [open $deck w]
-    puts $channel $text
-    close $channel
-    if {[catch {exec sh -c "cd [list $out_dir] && ngspice -b [list $deck]" >& $log} message]} {
-        error "records: ngspice failed on $name.sp: $message"
-    }
-    set channel [open $log r]
-    set lines [read $channel]
-    close $channel
-    foreach line [split $lines \n] {
-        if {[regexp -nocase {^\s*error|simulation interrupted|aborted|doAnalyses} $line]} {
-            error "records: ngspice on $name.sp: $line"
-        }
-    }
+    batch::simulate $::out_dir records $name $text
 }
 
 # find the fitted corners, one folder each, as the bench model leaves them
