@@ -20,7 +20,7 @@ vfire fire 0 pwl(0 0 200n 0 200.5n {npe})
 .control
 set num_threads=1
 save v(slow) v(xfix.xchan.pa)
-foreach current 0 0.25 0.5 0.75 1 1.5 2
+foreach current 0 1 2 2.5 3 3.5 4 5
   alterparam fixture idark = {$current}u
   foreach n 1 2 5 10 20 50 100 200
     alterparam npe = $n

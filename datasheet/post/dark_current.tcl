@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] .. .. tcl datasheet.tcl]
 
 set pulse_time 200e-9
 set charges {1 2 5 10 20 50 100 200}
-set currents {0 0.25 0.5 0.75 1 1.5 2}
+set currents {0 1 2 2.5 3 3.5 4 5}
 set inls {}
 foreach current $currents {
     set peaks {}
