@@ -15,7 +15,7 @@ unset logscale y
 set xlabel "charge (pe)"
 set ylabel "distance from the fitted line (% of full scale)"
 set yrange [-1.6:1.6]
-set key bottom left
+set key top right
 plot data."/linearity.dat" using 1:3 with linespoints title "tt", \
      "" using 1:5 with linespoints title "ss\\_cold", \
      "" using 1:7 with linespoints title "ff\\_hot", \

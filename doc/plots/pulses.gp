@@ -6,6 +6,12 @@ set ylabel "SLOW above its baseline (mV)"
 set xrange [-50:700]
 set key top right
 set grid
-plot for [corner in "tt ss_cold ff_hot"] for [column=2:4] data."/pulses_".corner.".dat" \
-    using 1:column with lines lw 1.5 dashtype (corner eq "tt" ? 1 : corner eq "ss_cold" ? 2 : 3) \
-    linecolor column-1 title (column==2 ? corner : "")
+plot data."/pulses_tt.dat" using 1:2 with lines lw 1.5 dashtype 1 linecolor 1 title "tt", \
+     "" using 1:3 with lines lw 1.5 dashtype 1 linecolor 1 notitle, \
+     "" using 1:4 with lines lw 1.5 dashtype 1 linecolor 1 notitle, \
+     data."/pulses_ss_cold.dat" using 1:2 with lines lw 1.5 dashtype 2 linecolor 2 title "ss\\_cold", \
+     "" using 1:3 with lines lw 1.5 dashtype 2 linecolor 2 notitle, \
+     "" using 1:4 with lines lw 1.5 dashtype 2 linecolor 2 notitle, \
+     data."/pulses_ff_hot.dat" using 1:2 with lines lw 1.5 dashtype 3 linecolor 3 title "ff\\_hot", \
+     "" using 1:3 with lines lw 1.5 dashtype 3 linecolor 3 notitle, \
+     "" using 1:4 with lines lw 1.5 dashtype 3 linecolor 3 notitle
