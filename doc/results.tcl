@@ -93,6 +93,7 @@ foreach row $rows {
     }
     set name [dict get $names $about]
     set typ [expr {[dict exists $typical $name] ? [dict get $typical $name] : ""}]
+    regsub {\.0$} $typ {} typ
     if {[string match "*sample*" $where]} {
         set from "[source_of $name], 8 mismatch samples at tt"
     } else {

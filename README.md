@@ -22,62 +22,12 @@ threshold is trimmed to 0.5 photoelectron (pe) by a small search logic.
 
 ## Results
 
-Figures of `signoff run signoff/channel.toml` on commit ee931a3, 2026-12-21
-(its `spec/table.md`). Every channel bench simulates the drawn core
-(preamp_ota, preamp_feedback and trim_buffer) from its extracted layout and
-every other block from its schematic, so each figure below is marked
-"extracted core". Worst is the worst of the three corners, or of the eight
-fixed-seed mismatch samples at tt for the rows over mismatch. The run ended
-SIGNOFF OPEN: the rows whose parts are not built yet stand in
-`signoff/pending`, and the stretch row of time walk, which gates nothing, is
-missed.
+The user guide and datasheet is [doc/datasheet.rst](doc/datasheet.rst): the
+ports, how the channel is operated, the table of every row of the
+specification from a named `signoff run`, further figures that a SiPM front
+end's user expects, and plots of the main curves and of the drawn core.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| whole channel, functional errors at typical | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
-| whole channel, functional errors | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
-| active power | at most 3 | 2.7702 | mW | tt | 2.7702 | 2.7702 | met, extracted core |
-| slow-path noise at high gain | at most 0.1 | 0.02647 | pe | ff_hot | 0.02477 | 0.02647 | met, extracted core |
-| high-gain conversion gain | at least 7.5, at most 12.5 | 8.7185 | mV/pe | ss_cold | 8.7185 | 10.784 | met, extracted core |
-| low-gain INL, 1 to 200 pe | at most 1.5 | 0.7737 | % | ff_hot | 0.0618 | 0.7737 | met, extracted core |
-| trim span at the preamplifier input | at least 0.45 | 0.47679 | V | ss_cold | 0.47679 | 0.56098 | met, extracted core |
-| trim DNL | at most 1 | 0.00315 | LSB | ff_hot | 0.00147 | 0.00315 | met, extracted core |
-| trim DNL over mismatch | at most 1 | 0.03742 | LSB | tt sample 1 | 0.02592 | 0.03742 | met, extracted core |
-| threshold error from 0.5 pe after the search | at most 0.1 | 0.0386 | pe | ss_cold | 0.0142 | 0.0386 | met, extracted core |
-| threshold error from 0.5 pe after the search, over mismatch | at most 0.1 | 0.0386 | pe | tt sample 3 | 0.0093 | 0.0386 | met, extracted core |
-| threshold before the search (reported) | no limit | 0.4526 | pe | tt | 0.4526 | 0.4644 | measured, extracted core (stretch) |
-| threshold before the search over mismatch (reported) | no limit | 0.3882 | pe | tt sample 1 | 0.3677 | 0.4585 | measured, extracted core (stretch) |
-| largest fine-threshold step | at most 0.15 | 0.0519 | pe | ff_hot | 0.0501 | 0.0519 | met, extracted core |
-| fine-threshold range beyond 0.5 pe on its nearer side | at least 0 | 0.3013 | pe | tt | 0.3013 | 0.3218 | met, extracted core |
-| fine-threshold range beyond 0.5 pe over mismatch | at least 0 | 0.2104 | pe | tt sample 7 | 0.2104 | 0.2983 | met, extracted core |
-| input DC shift across power pulsing | at most 20 | 13.812 | mV | ff_hot | 10.446 | 13.812 | met, extracted core |
-| gain error from 20 us after enable | at most 1 | 0.0505 | % | tt | 0.0085 | 0.0505 | met, extracted core |
-| fast-path time walk, 1 to 10 pe at high gain | at most 6 | 11.873 | ns | ss_cold | 8.975 | 11.873 | missed, extracted core (stretch) |
-| Verilog-A slow path against transistors, 10 pe peak | at most 3 |  | % |  |  |  | not measured |
-| preamplifier phase margin, high gain | at least 45 | 91.42 | deg | ss_cold | 91.42 | 93.81 | met, extracted core |
-| preamplifier phase margin, low gain | at least 45 | 80.34 | deg | ff_hot | 80.34 | 80.47 | met, extracted core |
-| trim buffer phase margin | at least 45 | 96.03 | deg | ss_cold | 96.03 | 97.2 | met, extracted core |
-| slow-shaper amplifier phase margin | at least 45 | 99.36 | deg | ss_cold | 99.36 | 102.39 | met, extracted core |
-| fast-shaper amplifier phase margin | at least 45 | 95.82 | deg | ss_cold | 95.82 | 110.14 | met, extracted core |
-| bias start-up time from a supply ramp | at most 20 | 2.4254 | us | ss_cold | 0.57427 | 2.4254 | met, extracted core |
-| search logic, self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
-| search logic, unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
-| search logic, worst setup slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| search logic, worst hold slack at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| search logic, routing violations | at most 0 |  |  |  |  |  | not measured |
-| fine-DAC reference loop phase margin | at least 45 | 85.82 | deg | ff_hot | 85.82 | 87.68 | met, extracted core |
-| largest fine-threshold step, over mismatch | at most 0.15 | 0.0536 | pe | tt sample 8 | 0.0493 | 0.0536 | met, extracted core |
-| fine-threshold steps that do not rise | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
-| fine-threshold steps that do not rise, over mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met, extracted core |
-
-The drawn core's own rows, from `signoff run signoff/core.toml` on commit
-d45e2e2 (the same circuits and layout), which ended SIGNOFF PASS (extracted, the loops broken where the
-channel closes them):
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| extracted preamplifier phase margin at high gain, 40 pF source | at least 45 | 89.19 | deg | ff_hot | 89.19 | 96.49 | met, extracted |
-| extracted trim buffer phase margin with its filter as load | at least 45 | 92.14 | deg | ff_hot | 92.14 | 98.7 | met, extracted |
+@README_SUMMARY@
 
 ## Drawn core
 
@@ -122,17 +72,23 @@ threshold search and pulses, which prints its figures:
 
     make channel
 
-Run the tests, which are the Tcl measurement tests, the RTL test of the
-search logic and the whole sign-off of `signoff/core.toml` and
-`signoff/channel.toml`:
+Run the tests, which are the Tcl measurement tests, the search logic's
+bench and reset test in Icarus, and the whole sign-off of
+`signoff/core.toml` and `signoff/channel.toml`:
 
     make check
 
 Both build everything from source first: every xschem schematic is netlisted
 into `build/` with the kit's xschemrc, the core is drawn and extracted by
-Magic, and the search logic is compiled for ngspice's d_cosim with
-Verilator. `bash .ci/run` installs what the project uses and runs
-`make check` in a clean tree.
+Magic, the search logic is compiled for ngspice's d_cosim with Verilator,
+and the slow-path model is compiled by OpenVAF. `bash .ci/run` installs what
+the project uses and runs `make check` in a clean tree.
+
+Run the search logic through the kit's stock OpenROAD flow on
+sky130_fd_sc_hd and time it at the slow and fast corners (outputs in
+`build/flow/`):
+
+    make flow
 
 Run the long records of the slow path on its Verilog-A model, fitted at the
 three corners, outside CI (results in `doc/model.rst`):
@@ -143,6 +99,13 @@ Run each block's shortest bench at the crossings of the supply, temperature
 and passive ranges, outside CI (results in `doc/crossings.rst`):
 
     make crossings
+
+Run the datasheet's further figures, outside CI, then make its plots from
+that run and the last `signoff run` of the channel (gnuplot is installed
+from Debian's packages if it is missing):
+
+    make datasheet
+    make plots
 
 ## Sign-off
 
@@ -159,24 +122,8 @@ prints.
 
 ## Channel ports
 
-The ports and their ranges as the plan gives them (SiPM readout channel
-architecture, section Channel ports); measured figures are in the table above.
-
-| Port | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| IN | analog | SiPM cathode and preamplifier input, 0.14 to 0.66 V DC at 1.8 V |
-| TRIM7 to TRIM0 | digital in | trim code, 0 gives the lowest IN level |
-| GAIN | digital in | 1 high gain (Cf 1 pF), 0 low gain (Cf 21 pF) |
-| PP_EN | digital in | 1 active, 0 standby |
-| VTH | analog in | about 0.5 V: fast-shaper baseline, discriminator and fine-DAC reference |
-| FINE3 to FINE0 | digital in | fine threshold code, from the search logic |
-| SLOW | analog out | slow-shaper output, for 2 pF |
-| TRIG | digital out | discriminator output, for 20 fF |
-
-The search logic `thr_search` takes CLK (40 MHz), RST_N, START and TRIG, and
-drives FINE[3:0] (8 after reset), CAL (one cycle, which fires 0.5 pe in the
-SiPM) and DONE.
+The channel's ports, and those of the search logic, are listed in the
+datasheet.
 
 ## Layout of the project
 
@@ -187,14 +134,16 @@ SiPM) and DONE.
 | `rtl/` | the search logic and its d_cosim wrapper |
 | `benches/` | ngspice decks, their Tcl post-processing, the SiPM model and the threshold bench |
 | `benches/blocks/` | block benches used while the cells were designed |
-| `tcl/measure.tcl` | the measurement library |
-| `tcl/fit.tcl` | the parameter fit of the slow-path model |
+| `benches/logic/` | the search logic's bench around a fast-path model, and its reset test |
+| `tcl/` | the measurement library, the model's parameter fit, the datasheet measurements and the logic and flow readers |
 | `model/` | the Verilog-A model of the slow path |
+| `flow/` | the OpenROAD flow of the search logic: its script, settings and constraints |
+| `datasheet/` | the configuration and benches of the datasheet's further figures |
 | `layout/` | one Magic script a drawn cell, their drawing helpers and the merged extraction |
-| `tests/` | tcltest cases, the RTL test, planted faults |
+| `tests/` | tcltest cases and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the extra corners |
-| `doc/` | design review, design failures, the crossings record and the slow-path model |
+| `doc/` | the datasheet and its plots, design review, design failures, the crossings record and the slow-path model |
 
 ## References
 
