@@ -21,11 +21,11 @@ C {devices/lab_pin.sym} 0 -330 0 0 {name=l1 lab=P}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l2 lab=PA}
 T {0.30 pF, bottom plate on PA} 20 -300 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 0 -100 0 0 {name=RIN W=0.35 L=49.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -100 0 0 {name=RIN W=0.35 L=33.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -130 0 0 {name=l3 lab=P}
 C {devices/lab_pin.sym} 0 -70 0 0 {name=l4 lab=VREF}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l5 lab=VSS}
-T {50k x CIN = 15 ns} 20 -100 0 0 0.2 0.2 {}
+T {33k x CIN = 10 ns, short for a steep leading edge} 20 -100 0 0 0.2 0.2 {}
 
 T {feedback, one active pole} 0 60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RF W=0.35 L=199 model=res_high_po spiceprefix=X mult=1}
@@ -34,10 +34,10 @@ C {devices/lab_pin.sym} 0 230 0 0 {name=l7 lab=SUM}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l8 lab=VSS}
 T {200k, RF/RG = 5.2 for a mid-band gain of 6.2} 20 200 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CF model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CF model=cap_mim_m3_1 W=3.1 L=3.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l9 lab=SUM}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l10 lab=OUT}
-T {74 fF x RF = 15 ns} 20 400 0 0 0.2 0.2 {}
+T {20 fF x RF = 4 ns, the amplifier's own roll-off adds about as much} 20 400 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RG W=0.35 L=38 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l11 lab=SUM}
