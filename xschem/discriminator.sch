@@ -44,15 +44,15 @@ C {devices/lab_pin.sym} 220 -70 0 1 {name=l15 lab=TAIL}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l16 lab=VDD}
 T {tail about 35 uA (8 x MB3)} 240 -90 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=1 W=192 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M1 L=1 W=96 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l17 lab=INP}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l18 lab=TAIL}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l19 lab=A1}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l20 lab=VDD}
-T {192 um2 for 0.8 mV sigma a device,} 40 110 0 0 0.2 0.2 {}
-T {wide for gm/Id near 14} 40 125 0 0 0.2 0.2 {}
+T {96 um2 for 1.1 mV sigma a device, half the gate} 40 110 0 0 0.2 0.2 {}
+T {that FAST must drive, still near gm/Id 14} 40 125 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=M2 L=1 W=192 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 100 0 0 {name=M2 L=1 W=96 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l21 lab=INN}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l22 lab=TAIL}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l23 lab=A2}
