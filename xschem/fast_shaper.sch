@@ -16,39 +16,39 @@ C {devices/opin.sym} -380 -180 0 0 {name=p7 lab=OUT}
 C {devices/ipin.sym} -380 -140 0 0 {name=p8 lab=IB}
 
 T {input CR} 0 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CIN model=cap_mim_m3_1 W=12 L=12.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CIN model=cap_mim_m3_1 W=14.7 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l1 lab=P}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l2 lab=PA}
-T {0.30 pF, bottom plate on PA} 20 -300 0 0 0.2 0.2 {}
+T {0.45 pF, bottom plate on PA, large against the 75 fF at P} 20 -300 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 0 -100 0 0 {name=RIN W=0.35 L=33.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -100 0 0 {name=RIN W=0.35 L=16.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -130 0 0 {name=l3 lab=P}
 C {devices/lab_pin.sym} 0 -70 0 0 {name=l4 lab=VREF}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l5 lab=VSS}
-T {33k x CIN = 10 ns, short for a steep leading edge} 20 -100 0 0 0.2 0.2 {}
+T {16.6k x CIN = 7.5 ns, short for a steep leading edge} 20 -100 0 0 0.2 0.2 {}
 
 T {feedback, one active pole} 0 60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RF W=0.35 L=199 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l6 lab=OUT}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l7 lab=SUM}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l8 lab=VSS}
-T {200k, RF/RG = 5.2 for a mid-band gain of 6.2} 20 200 0 0 0.2 0.2 {}
+T {200k, sets the integrator with CF} 20 200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CF model=cap_mim_m3_1 W=3.1 L=3.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l9 lab=SUM}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l10 lab=OUT}
 T {20 fF x RF = 4 ns, the amplifier's own roll-off adds about as much} 20 400 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RG W=0.35 L=38 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RG W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l11 lab=SUM}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l12 lab=G}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l13 lab=VSS}
-T {38k} 20 600 0 0 0.2 0.2 {}
+T {30k, gain 7.7 to win back the short differentiator's loss} 20 600 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CG model=cap_mim_m3_1 W=54 L=54 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l14 lab=G}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l15 lab=VREF}
-T {5.8 pF blocks DC, so the offset is not amplified. RG x CG = 220 ns} 20 800 0 0 0.2 0.2 {}
+T {5.8 pF blocks DC, so the offset is not amplified. RG x CG = 174 ns} 20 800 0 0 0.2 0.2 {}
 
 T {amplifier} 900 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MB1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -72,19 +72,19 @@ C {devices/lab_pin.sym} 1320 -270 0 1 {name=l28 lab=PB}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l29 lab=VDD}
 T {PMOS reference, unit of MT} 1340 -290 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -100 0 0 {name=MT L=1 W=100 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -100 0 0 {name=MT L=1 W=130 nf=13 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l30 lab=PB}
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l32 lab=TAIL}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l33 lab=VDD}
-T {tail 25 x MB3, about 250 uA} 1340 -90 0 0 0.2 0.2 {}
+T {tail 32.5 x MB3, about 325 uA for the bandwidth at gain 7.7} 1340 -90 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 100 0 0 {name=M1 L=1 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l34 lab=P}
 C {devices/lab_pin.sym} 920 70 0 1 {name=l35 lab=TAIL}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l36 lab=D1}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l37 lab=TAIL}
-T {160 um2 for 0.9 mV sigma a device, gm about 1.3 mS} 940 110 0 0 0.2 0.2 {}
+T {160 um2 for 0.9 mV sigma a device, gm about 1.55 mS} 940 110 0 0 0.2 0.2 {}
 T {well on TAIL, so the loop bootstraps its gate-to-bulk capacitance off P} 940 125 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 100 0 0 {name=M2 L=1 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -111,4 +111,4 @@ T {1.5 % wider than MN3 to cancel the offset from OUT sitting below D1} 1340 310
 C {devices/capa.sym} 0 1200 0 0 {name=Cw_out value=20f}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l50 lab=OUT}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l51 lab=VSS}
-T {wire estimate, FAST runs to the discriminator, whose 0.35 pF input is the main load} 20 1200 0 0 0.2 0.2 {}
+T {wire estimate, FAST runs to the discriminator, whose input pair is the main load} 20 1200 0 0 0.2 0.2 {}
