@@ -38,8 +38,8 @@ vshaper vref 0 0.5
 xcslow slow_x pa sky130_fd_pr__cap_mim_m3_1 w=12 l=12.2
 xrpz slow_x pa 0 sky130_fd_pr__res_high_po w=0.35 l=663
 xrslow vref slow_x 0 sky130_fd_pr__res_high_po w=0.35 l=186
-xcfast fast_p pa sky130_fd_pr__cap_mim_m3_1 w=12 l=12.2
-xrfast vref fast_p 0 sky130_fd_pr__res_high_po w=0.35 l=49.8
+xcfast fast_p pa sky130_fd_pr__cap_mim_m3_1 w=14.7 l=15
+xrfast vref fast_p 0 sky130_fd_pr__res_high_po w=0.35 l=16.6
 
 .control
 set num_threads=1

@@ -140,6 +140,79 @@ tt come from the walk deck with PA and FAST probed, on the schematic.
      - Tail 2 x 1128 um and sinks 6 x 875.2 um, in fingers of 23.5 and
        21.88 um: 0.72 mA of tail and 0.1 mA a branch, 2.77 mW.
 
+Fast shaper and discriminator speed
+-----------------------------------
+
+With the core frozen, walk read 10.30 ns at tt (8.98 to 11.87 ns over the
+corners, extracted core, signoff run of ee931a3). A probe deck, the walk
+deck with PA, FAST, VT and the discriminator's internal nodes saved, was run
+at tt on the same netlists. FAST crossed VT 15.8 ns after the 1 pe charge and 7.1 ns
+after the 10 pe charge, so the shaper's rise made 8.7 ns of the walk. The
+discriminator took 6.4 and 4.5 ns from that crossing to TRIG, which left
+1.9 ns to its overdrive delay. An AC run of the fast shaper alone (ideal
+5 uA bias, the discriminator as its load) put the amplifier's closed-loop bandwidth at
+47 MHz at its gain of 6.2, and at 84 MHz with the discriminator removed, so
+FAST rose as slowly as the 15 ns CR-RC and this bandwidth together allow on
+a PA edge of 25 ns. Each attempt below is aimed at the shaper's part, which
+stayed the larger. Figures are from ``signoff sim`` of each bench with the
+extracted core, on the commit named. The stability, noise and channel
+benches were run on attempt 3 alone, which holds the other two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Attempt
+     - Result
+     - Kept or not
+   * - 1. Shorter fast-shaper peaking: the differentiator from 15 to
+       10 ns (RIN 33 kohm) and the integrator from 15 to 4 ns (CF 20 fF),
+       so that the amplifier's own roll-off does most of the integrating.
+       FAST keeps its gain (47 mV/pe in the probe), and fine code 8 still
+       sits near 0.43 pe.
+     - Walk 9.06 ns at tt, 9.77 ns at ss_cold and 8.00 ns at ff_hot
+       (cfabc7e). Fast-shaper margin 88.8 degrees at tt. Trimmed error
+       0.0171, 0.0112 and 0.0503 pe, largest step 0.0497, 0.0504 and
+       0.0528 pe, range beyond 0.5 pe 0.2954, 0.3071 and 0.3335 pe (tt,
+       ss_cold, ff_hot), no step backwards. Over the eight samples at tt the
+       error was at most 0.0386 pe and the range at least 0.2046 pe.
+     - Kept.
+   * - 2. Discriminator input pair at half the area (W 96 um, L 1 um). Its
+       gate and the Miller capacitance of its preamplifier were half the
+       load on FAST. In the probe the shaper's part fell from 7.5 to
+       7.0 ns. Two other discriminator changes were tried in the probe and
+       dropped: wells on TAIL slowed the discriminator (5.9 to 6.5 ns at
+       1 pe), and a preamplifier at twice the current with half the load
+       cut both delays by about 1 ns but not their difference.
+     - Walk 8.04 ns at tt, 9.17 ns at ss_cold and 7.34 ns at ff_hot
+       (fa9d894). Trimmed error 0.0171, 0.0112 and 0.0503 pe, largest step
+       0.0499, 0.0505 and 0.0529 pe, range beyond 0.5 pe 0.2925, 0.3071
+       and 0.3306 pe (tt, ss_cold, ff_hot), no step backwards. Over the
+       eight samples at tt the error was at most 0.0327 pe and the range at
+       least 0.1929 pe, with 1.1 mV of offset a device in place of 0.8 mV.
+     - Kept.
+   * - 3. Shorter differentiator with its gain won back: CIN 0.45 pF and
+       RIN 16.6 kohm for 7.5 ns, RG 30 kohm for a mid-band gain of 7.7, and
+       the amplifier tail from 250 to 325 uA (gm 1.55 mS) to hold its
+       bandwidth at that gain. FAST gives 44.6 mV/pe in the probe, so fine
+       code 8 sits near 0.44 pe.
+     - Walk 7.95 ns at tt, 8.93 ns at ss_cold and 7.38 ns at ff_hot
+       (d6810b8). The walk deck's largest step of 0.5 ns leaves TRIG's edge
+       between two points, so its figures move by up to about 0.3 ns. The
+       probe deck with a 0.1 ns step read 8.31 ns for attempt 2 and 7.93 ns
+       for this one at tt. Trimmed error 0.0200, 0.0327 and 0.0356 pe,
+       largest step 0.0523, 0.0528 and 0.0563 pe, range beyond 0.5 pe
+       0.3306, 0.3452 and 0.3716 pe (tt, ss_cold, ff_hot), no step
+       backwards. Over the eight samples at tt the error was at most
+       0.0386 pe and the range at least 0.2251 pe. At tt: fast-shaper
+       margin 98.6 degrees, fine-DAC margin 86.67 degrees, slow-path noise
+       0.0257 pe, no functional error and 2.907 mW of active power (channel
+       bench).
+     - Kept. Walk still sits above 6 ns. A numerical CR-RC of 7.5 and
+       3.4 ns on the probed PA with an ideal comparator gives 5.3 ns, and
+       one of 1 and 1 ns still 2.8 ns at a sixth of the gain, so the PA
+       edge, which is frozen, sets most of what is left.
+
 Trim chain and bias
 -------------------
 
