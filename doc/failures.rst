@@ -146,17 +146,18 @@ Fast shaper and discriminator speed
 With the core frozen, walk read 10.30 ns at tt (8.98 to 11.87 ns over the
 corners, extracted core, signoff run of ee931a3). A probe deck, the walk
 deck with PA, FAST, VT and the discriminator's internal nodes saved, was run
-at tt on the same netlists. FAST crossed VT 15.8 ns after the 1 pe charge and 7.1 ns
-after the 10 pe charge, so the shaper's rise made 8.7 ns of the walk. The
-discriminator took 6.4 and 4.5 ns from that crossing to TRIG, which left
-1.9 ns to its overdrive delay. An AC run of the fast shaper alone (ideal
-5 uA bias, the discriminator as its load) put the amplifier's closed-loop bandwidth at
-47 MHz at its gain of 6.2, and at 84 MHz with the discriminator removed, so
-FAST rose as slowly as the 15 ns CR-RC and this bandwidth together allow on
-a PA edge of 25 ns. Each attempt below is aimed at the shaper's part, which
-stayed the larger. Figures are from ``signoff sim`` of each bench with the
-extracted core, on the commit named. The stability, noise and channel
-benches were run on attempt 3 alone, which holds the other two.
+at tt on the same netlists. FAST crossed VT 15.8 ns after the 1 pe charge
+and 7.1 ns after the 10 pe charge, so the shaper's rise made 8.7 ns of the
+walk. The discriminator took 6.4 and 4.5 ns from that crossing to TRIG,
+which left 1.9 ns to its overdrive delay. An AC run of the fast shaper alone
+(ideal 5 uA bias, CF removed, the discriminator as its load) put the
+amplifier's closed-loop bandwidth at 47 MHz at its gain of 6.2, and at
+84 MHz with the discriminator removed, so FAST rose as slowly as the 15 ns
+CR-RC and this bandwidth together allow on a PA edge of 25 ns. Each attempt
+below is aimed at the shaper's part, which stayed the larger. Figures are
+from ``signoff sim`` of each bench with the extracted core, on the commit
+named. The stability, noise and channel benches were run on attempt 3 alone,
+which holds the other two.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +208,13 @@ benches were run on attempt 3 alone, which holds the other two.
        0.0386 pe and the range at least 0.2251 pe. At tt: fast-shaper
        margin 98.6 degrees, fine-DAC margin 86.67 degrees, slow-path noise
        0.0257 pe, no functional error and 2.907 mW of active power (channel
-       bench).
+       bench). Also met on d6810b8: fast-shaper margin 98.6 to 101.4
+       degrees, high-gain conversion 8.72 to 10.78 mV/pe and bias start-up
+       at most 2.43 us over the corners, and at tt an input shift of
+       11.27 mV across pulsing, 0.0078 % of gain error after enable and a
+       low-gain INL of 0.23 %. The core bench, whose PA now carries the new
+       fast-shaper input, gives the preamplifier 88.52 degrees at worst
+       (ff_hot).
      - Kept. Walk still sits above 6 ns. A numerical CR-RC of 7.5 and
        3.4 ns on the probed PA with an ideal comparator gives 5.3 ns, and
        one of 1 and 1 ns still 2.8 ns at a sixth of the gain, so the PA
