@@ -209,8 +209,9 @@ which holds the other two.
        margin 98.6 degrees, fine-DAC margin 86.67 degrees, slow-path noise
        0.0257 pe, no functional error and 2.907 mW of active power (channel
        bench). Also met on d6810b8: fast-shaper margin 98.6 to 101.4
-       degrees, high-gain conversion 8.72 to 10.78 mV/pe and bias start-up
-       at most 2.43 us over the corners, and at tt an input shift of
+       degrees, high-gain conversion 8.72 to 10.78 mV/pe, slow-path noise
+       at most 0.0264 pe, no functional error in the channel bench and bias
+       start-up at most 2.43 us over the corners, and at tt an input shift of
        11.27 mV across pulsing, 0.0078 % of gain error after enable and a
        low-gain INL of 0.23 %. The core bench, whose PA now carries the new
        fast-shaper input, gives the preamplifier 88.52 degrees at worst
