@@ -185,5 +185,9 @@ Review of the first channel
      - Three recorded attempts on PA before the sizes were frozen: the Cf_LG
        switch moved to PA so that the array hangs on IN at high gain, and a
        tail of 0.72 mA. A shorter input pair was tried and not kept.
+       Three more after layout, on the fast shaper (a shorter CR-RC, more
+       gain and current) and the discriminator (a lighter input pair),
+       brought walk to 7.95 ns at tt. The PA edge sets most of what is
+       left.
      - The stretch row ``time_walk`` (printed, gates nothing) and the
        design failures record.

@@ -63,17 +63,19 @@ proc datasheet::rice_rate {frequencies densities level} {
 
 # linear range
 
-# The largest charge whose peak lies within tolerance_pct of the line
-# through the origin and the gain of the smallest charge. Between the last
-# charge inside and the first outside, the deviation is interpolated.
-# Returns {charge inside}, where inside is 1 when every charge stayed
-# within the tolerance and the charge is then only a lower bound.
+# The largest charge up to which the peaks stay within tolerance_pct of
+# their own best-fit line: the INL of the charges up to it, in percent of
+# the fitted span, as the specification measures low-gain linearity. An
+# offset of the line is no error. Between the last charge inside and the
+# first outside, the INL is interpolated. Returns {charge inside}, where
+# inside is 1 when every charge stayed within the tolerance and the charge
+# is then only a lower bound.
 proc datasheet::linear_range {charges peaks tolerance_pct} {
     measure::numbers linear_range $charges 3
     measure::numbers linear_range $peaks 3
     measure::same_length linear_range $charges $peaks
     set previous_charge {}
-    foreach charge $charges peak $peaks {
+    foreach charge $charges {
         if {$charge <= 0} {
             error "linear_range: charges must be positive"
         }
@@ -82,21 +84,21 @@ proc datasheet::linear_range {charges peaks tolerance_pct} {
         }
         set previous_charge $charge
     }
-    set gain [expr {[lindex $peaks 0] / double([lindex $charges 0])}]
-    if {$gain <= 0} {
-        error "linear_range: the smallest charge gives no positive peak"
+    if {[lindex [measure::line_fit [lrange $charges 0 2] [lrange $peaks 0 2]] 0] <= 0} {
+        error "linear_range: the smallest charges give no rising peak"
     }
 
-    set previous_charge [lindex $charges 0]
-    set previous_error 0.0
-    foreach charge [lrange $charges 1 end] peak [lrange $peaks 1 end] {
-        set error_pct [expr {100.0 * abs($peak / ($gain * $charge) - 1.0)}]
-        if {$error_pct > $tolerance_pct} {
-            set share [expr {($tolerance_pct - $previous_error) / ($error_pct - $previous_error)}]
+    set previous_charge [lindex $charges 1]
+    set previous_inl 0.0
+    for {set last 2} {$last < [llength $charges]} {incr last} {
+        set charge [lindex $charges $last]
+        set inl [measure::inl_percent [lrange $charges 0 $last] [lrange $peaks 0 $last]]
+        if {$inl > $tolerance_pct} {
+            set share [expr {($tolerance_pct - $previous_inl) / ($inl - $previous_inl)}]
             return [list [expr {$previous_charge + $share * ($charge - $previous_charge)}] 0]
         }
         set previous_charge $charge
-        set previous_error $error_pct
+        set previous_inl $inl
     }
     return [list [lindex $charges end] 1]
 }

@@ -59,22 +59,23 @@ test rice-order {frequencies that fall fail} -body {
 puts "datasheet: linear range"
 
 test range-knee {the 1 % point lies between the last charge inside and the first outside} -body {
-    lassign [datasheet::linear_range {1 2 4 8 16} {10 20 40 79 150} 1.0] charge inside
-    list [near $charge 7.2 1e-9] $inside
+    lassign [datasheet::linear_range {1 2 4 8 16} {10 20 40 80 120} 1.0] charge inside
+    list [near $charge 8.69367088607595 1e-9] $inside
 } -result {1 0}
 
-test range-inside {every charge inside gives the largest as a lower bound} -body {
-    datasheet::linear_range {1 2 4} {10 20 40.1} 1.0
-} -result {4 1}
+test range-offset {an offset of the line is no error} -body {
+    datasheet::linear_range {1 2 4 8 16} {9 19 39 79 159} 1.0
+} -result {16 1}
 
-test range-expansion {a peak above the line counts as well} -body {
-    lassign [datasheet::linear_range {1 2 4 8} {10 20 40 81.6} 1.0] charge inside
-    list [near $charge 6.0 1e-9] $inside
-} -result {1 0}
+test range-tolerance {a looser tolerance reaches further} -body {
+    set tight [lindex [datasheet::linear_range {1 2 4 8 16} {10 20 40 80 120} 1.0] 0]
+    set loose [lindex [datasheet::linear_range {1 2 4 8 16} {10 20 40 80 120} 5.0] 0]
+    expr {$loose > $tight}
+} -result 1
 
-test range-sign {a negative peak fails} -body {
+test range-sign {falling peaks fail} -body {
     datasheet::linear_range {1 2 4} {-10 -20 -40} 1.0
-} -returnCodes error -match glob -result {*no positive peak}
+} -returnCodes error -match glob -result {*no rising peak}
 
 test range-order {charges that fall fail} -body {
     datasheet::linear_range {4 2 1} {40 20 10} 1.0

@@ -1,4 +1,4 @@
-# High-gain range: the largest charge within 1 % of linear
+# High-gain range: the largest charge within 1 % of the best-fit line
 
 source [file join [file dirname [info script]] .. .. tcl datasheet.tcl]
 
