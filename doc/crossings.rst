@@ -45,7 +45,7 @@ the same as in sign-off. Run them with::
 Results
 -------
 
-Run: ``make crossings`` on commit d45e2e2, 2026-12-21 (``signoff sim`` of
+Run: ``make crossings`` on commit b5f26c0, 2026-12-21 (``signoff sim`` of
 the benches startup, stability, trim, gain, walk, noise and threshold). The
 drawn core (preamp_ota, preamp_feedback, trim_buffer) is simulated from its
 extracted layout, every other block from its schematic. Noise is an estimate
@@ -65,7 +65,7 @@ from ``.noise``. The search logic has no corner and is not run here.
    * - bias_gen
      - start-up time (us)
      - at most 20
-     - 0.94
+     - 0.95
      - 1.23
      - 2.33
      - 0.49
@@ -93,31 +93,31 @@ from ``.noise``. The search logic has no corner and is not run here.
    * - preamp_ota, preamp_feedback
      - high-gain conversion gain (mV/pe)
      - 7.5 to 12.5
-     - 8.84
-     - 8.72
-     - 10.63
+     - 8.82
+     - 8.73
+     - 10.62
      - 8.91
    * -
      - slow-path noise (pe, estimate)
      - at most 0.1
-     - 0.0268
+     - 0.0267
      - 0.0281
      - 0.0230
      - 0.0280
    * -
      - phase margin, high gain (deg)
      - at least 45
-     - 93.1
-     - 90.7
-     - 96.7
-     - 87.5
+     - 92.9
+     - 91.6
+     - 96.1
+     - 88.9
    * -
      - phase margin, low gain (deg)
      - at least 45
-     - 81.7
-     - 79.3
-     - 83.9
-     - 75.1
+     - 82.2
+     - 79.8
+     - 84.6
+     - 75.7
    * - slow_shaper
      - phase margin (deg)
      - at least 45
@@ -128,31 +128,31 @@ from ``.noise``. The search logic has no corner and is not run here.
    * - fast_shaper
      - phase margin (deg)
      - at least 45
-     - 109.6
-     - 98.5
-     - 102.8
-     - 102.2
+     - 97.4
+     - 100.9
+     - 91.3
+     - 107.7
    * -
      - time walk (ns, stretch)
      - at most 6
-     - 9.69
-     - 12.17
-     - 7.80
-     - 13.44
+     - 7.31
+     - 9.26
+     - 5.67
+     - 10.10
    * - fine_dac
      - largest fine step (pe)
      - at most 0.15
-     - 0.054
-     - 0.052
-     - 0.050
-     - 0.054
+     - 0.059
+     - 0.053
+     - 0.053
+     - 0.055
    * -
      - fine range beyond 0.5 pe (pe)
      - at least 0
+     - 0.386
      - 0.325
-     - 0.319
-     - 0.275
-     - 0.372
+     - 0.322
+     - 0.386
    * -
      - steps that do not rise
      - at most 0
@@ -170,15 +170,15 @@ from ``.noise``. The search logic has no corner and is not run here.
    * - discriminator
      - threshold error after the search (pe)
      - at most 0.1
-     - 0.047
-     - 0.036
-     - 0.024
-     - 0.047
+     - 0.006
+     - 0.014
+     - 0.023
+     - 0.044
 
 Every limit holds at every crossing, so no block was mended and no row was
 added for them. The stretch row of time walk, which gates nothing, is missed
-here as it is at the locked corners, worst at fast transistors with slow
-passives (13.4 ns).
+here as it is at the locked corners except ss with fast passives (5.67 ns),
+worst at fast transistors with slow passives (10.1 ns).
 
 Trim span at fast, hot and low supply
 -------------------------------------
