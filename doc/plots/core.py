@@ -36,5 +36,5 @@ view.active_cellview().cell = top
 view.load_layer_props(layer_properties)
 view.max_hier()
 view.zoom_fit()
-view.save_image(picture, 1600, 700)
+view.save_image(picture, 1200, 525)
 print(f"core: wrote {picture}")

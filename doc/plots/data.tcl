@@ -16,23 +16,18 @@ proc baseline_and_peak {times values} {
     return [list $baseline $peak]
 }
 
-# slow pulses above their baseline, in mV against ns from the charge
+# slow pulses above their baseline, in mV against ns from the charge, a
+# file each, since every run has its own time steps
 foreach corner $corners {
-    set columns {}
     foreach n {1 3 10} {
         lassign [measure::read_table [file join $datasheet_run pulses $corner pulse_$n.txt] 2] times slow
         lassign [baseline_and_peak $times $slow] baseline
-        set shifted {}
-        foreach value $slow {
-            lappend shifted [expr {1e3 * ($value - $baseline)}]
+        set table [open [file join $out pulses_${corner}_$n.dat] w]
+        foreach t $times value $slow {
+            puts $table "[expr {1e9 * ($t - $pulse_time)}] [expr {1e3 * ($value - $baseline)}]"
         }
-        lappend columns $shifted
+        close $table
     }
-    set table [open [file join $out pulses_$corner.dat] w]
-    foreach t $times one [lindex $columns 0] three [lindex $columns 1] ten [lindex $columns 2] {
-        puts $table "[expr {1e9 * ($t - $pulse_time)}] $one $three $ten"
-    }
-    close $table
     puts "data: pulses at $corner"
 }
 

@@ -6,12 +6,9 @@ set ylabel "SLOW above its baseline (mV)"
 set xrange [-50:700]
 set key top right
 set grid
-plot data."/pulses_tt.dat" using 1:2 with lines lw 1.5 dashtype 1 linecolor 1 title "tt", \
-     "" using 1:3 with lines lw 1.5 dashtype 1 linecolor 1 notitle, \
-     "" using 1:4 with lines lw 1.5 dashtype 1 linecolor 1 notitle, \
-     data."/pulses_ss_cold.dat" using 1:2 with lines lw 1.5 dashtype 2 linecolor 2 title "ss\\_cold", \
-     "" using 1:3 with lines lw 1.5 dashtype 2 linecolor 2 notitle, \
-     "" using 1:4 with lines lw 1.5 dashtype 2 linecolor 2 notitle, \
-     data."/pulses_ff_hot.dat" using 1:2 with lines lw 1.5 dashtype 3 linecolor 3 title "ff\\_hot", \
-     "" using 1:3 with lines lw 1.5 dashtype 3 linecolor 3 notitle, \
-     "" using 1:4 with lines lw 1.5 dashtype 3 linecolor 3 notitle
+plot for [n in "1 3 10"] data."/pulses_tt_".n.".dat" using 1:2 with lines lw 1.5 dashtype 1 linecolor 1 \
+         title (n eq "1" ? "tt" : ""), \
+     for [n in "1 3 10"] data."/pulses_ss_cold_".n.".dat" using 1:2 with lines lw 1.5 dashtype 2 linecolor 2 \
+         title (n eq "1" ? "ss\\_cold" : ""), \
+     for [n in "1 3 10"] data."/pulses_ff_hot_".n.".dat" using 1:2 with lines lw 1.5 dashtype 3 linecolor 3 \
+         title (n eq "1" ? "ff\\_hot" : "")
