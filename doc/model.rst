@@ -129,7 +129,7 @@ folder):
      - tt
      - Meaning
    * - ``cf_high``, ``rf_high``
-     - 1.004 pF, 201.4 kohm
+     - 0.998 pF, 201.4 kohm
      - high-gain feedback (decay 202 ns)
    * - ``cf_low``, ``rf_low``
      - 21.17 pF, 104.7 kohm
@@ -138,7 +138,7 @@ folder):
      - -0.0030 /V
      - low-gain output compression
    * - ``tau_rise1``, ``tau_rise2``
-     - 15.0 ns, 8.73 ns
+     - 14.3 ns, 10.7 ns
      - rise poles
    * - ``tau_zero_high``, ``tau_pole_high``
      - 189.7 ns, 86.7 ns
@@ -168,8 +168,8 @@ and extracted core, so every figure here is from the extracted core
 (preamp_ota, preamp_feedback and trim_buffer from their layout, every other
 block from its schematic) against the model fitted to it.
 
-Run: ``make model-linearity model-train`` on commit 43d8fcb, 2026-12-21,
-whose first step is ``signoff sim signoff/channel.toml model --corner
+Run: ``make model-linearity model-train`` on commit 52f6a6a, 2026-12-21,
+after the fast shaper's last changes, whose first step is ``signoff sim signoff/channel.toml model --corner
 tt,ss_cold,ff_hot --out build/model-fit``. Each corner takes about 40 s on
 one core.
 
@@ -182,17 +182,17 @@ one core.
      - Transistor peak
      - Difference
    * - tt
-     - 100.09 mV
+     - 100.32 mV
      - 99.18 mV
-     - 0.917 %
+     - 1.143 %
    * - ss_cold
-     - 88.81 mV
-     - 87.32 mV
-     - 1.706 %
+     - 89.02 mV
+     - 87.37 mV
+     - 1.896 %
    * - ff_hot
-     - 105.13 mV
-     - 106.95 mV
-     - 1.699 %
+     - 105.16 mV
+     - 106.89 mV
+     - 1.614 %
 
 The bench runs one trim code. The transistor gain at trim codes 0 and 255,
 where PA sits nearest its floor and ceiling, is held by the gain bench and
@@ -260,14 +260,14 @@ scale.
      - SLOW a pe
      - INL
    * - tt
-     - 0.5368 mV
-     - 0.0215 %
+     - 0.5358 mV
+     - 0.0220 %
    * - ss_cold
-     - 0.4777 mV
-     - 0.0354 %
+     - 0.4769 mV
+     - 0.0349 %
    * - ff_hot
-     - 0.5702 mV
-     - 0.0151 %
+     - 0.5681 mV
+     - 0.0111 %
 
 The only nonlinearity that the model has is the fitted compression of PA,
 so this record shows how that compression spreads over many charges. It
@@ -290,64 +290,64 @@ SLOW just before the last pulse.
      - SLOW before the last
    * - tt
      - 2000 ns
-     - 100.09 mV
-     - 100.09 mV
+     - 100.32 mV
+     - 100.32 mV
      - 0.000 %
      - 0.001 mV
    * - tt
      - 1000 ns
-     - 100.09 mV
-     - 100.15 mV
-     - 0.061 %
-     - 0.115 mV
+     - 100.32 mV
+     - 100.38 mV
+     - 0.057 %
+     - 0.104 mV
    * - tt
      - 500 ns
-     - 100.09 mV
-     - 101.35 mV
-     - 1.254 %
-     - 3.118 mV
+     - 100.32 mV
+     - 101.50 mV
+     - 1.176 %
+     - 3.035 mV
    * - tt
      - 250 ns
-     - 100.09 mV
-     - 112.54 mV
-     - 12.43 %
-     - 39.44 mV
+     - 100.32 mV
+     - 112.52 mV
+     - 12.16 %
+     - 39.80 mV
    * - ss_cold
      - 1000 ns
-     - 88.81 mV
      - 89.02 mV
-     - 0.229 %
-     - 0.370 mV
+     - 89.21 mV
+     - 0.213 %
+     - 0.348 mV
    * - ss_cold
      - 500 ns
-     - 88.81 mV
-     - 91.51 mV
-     - 3.038 %
-     - 6.840 mV
+     - 89.02 mV
+     - 91.62 mV
+     - 2.921 %
+     - 6.779 mV
    * - ss_cold
      - 250 ns
-     - 88.81 mV
-     - 108.78 mV
-     - 22.48 %
-     - 58.62 mV
+     - 89.02 mV
+     - 108.74 mV
+     - 22.15 %
+     - 59.18 mV
    * - ff_hot
      - 1000 ns
-     - 105.13 mV
-     - 105.15 mV
-     - 0.017 %
-     - 0.029 mV
+     - 105.16 mV
+     - 105.18 mV
+     - 0.014 %
+     - 0.025 mV
    * - ff_hot
      - 500 ns
-     - 105.13 mV
-     - 105.66 mV
-     - 0.507 %
-     - 1.268 mV
+     - 105.16 mV
+     - 105.65 mV
+     - 0.463 %
+     - 1.203 mV
    * - ff_hot
      - 250 ns
-     - 105.13 mV
-     - 112.42 mV
-     - 6.935 %
-     - 22.71 mV
+     - 105.16 mV
+     - 112.25 mV
+     - 6.740 %
+     - 22.83 mV
 
 At 2000 ns the change is under 0.01 % at every corner. Below 1 us the
 pulses pile up on the tail of the one before, and the mean charge current

@@ -27,7 +27,17 @@ ports, how the channel is operated, the table of every row of the
 specification from a named `signoff run`, further figures that a SiPM front
 end's user expects, and plots of the main curves and of the drawn core.
 
-@README_SUMMARY@
+The last `signoff run` of both configurations, on commit b5f26c0, ended
+SIGNOFF PASS. Every row of the specification is met, the transistor rows at
+every corner and mismatch sample with the drawn core simulated from its
+extracted layout and the other blocks from their schematics: active power 2.91 mW at tt, slow-path noise at most 0.026 pe, high-gain
+gain 8.72 to 10.78 mV/pe, low-gain INL at most 0.78 %, trim span at least
+0.477 V, trimmed threshold within 0.039 pe of 0.5 pe, the Verilog-A model
+within 1.9 % of the transistors, and the search logic's bench, reset test
+and routed flow clean (setup slack 8.65 ns, hold slack 0.143 ns). The four
+planted faults (two in circuits, one in the layout, one in the logic) are
+caught. The stretch row of time walk, which gates nothing, is missed at
+7.95 ns at tt (7.38 to 8.93 ns), against 6 ns.
 
 ## Drawn core
 
