@@ -12,7 +12,7 @@ PEX      := $(DRAWN:%=build/pex/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists layout pex rtl model model-fit model-linearity model-train check test test-tcl test-rtl \
-        logic reset flow channel signoff crossings datasheet plots clean
+        logic reset flow channel signoff crossings datasheet plots results clean
 
 all: netlists layout pex rtl model
 
@@ -146,6 +146,12 @@ plots:
 	  gnuplot -e "run='$(SIGNOFF_SPEC)'" -e "data='build/plots'" -e "out='doc/plots'" doc/plots/$$plot.gp || exit 1; \
 	done
 	$(PYTHON_EXE) doc/plots/core.py build/layout doc/plots/core.png
+
+# The datasheet's table of results, from the last sign-off run of the
+# channel. Name the commit that the run was made on: make results COMMIT=...
+results:
+	test -n "$(COMMIT)" || { echo "results: give COMMIT, the commit of the sign-off run"; exit 1; }
+	tclsh doc/results.tcl build/signoff/channel $(COMMIT) doc/results.rst
 
 build:
 	mkdir -p build

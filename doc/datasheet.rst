@@ -361,6 +361,9 @@ Both are model figures from ``make model-linearity model-train`` on commit
 Plots
 -----
 
+The plots are made by ``make plots`` (scripts in ``doc/plots/``) from the
+runs that each caption names.
+
 .. figure:: plots/pulses.png
 
    Slow pulses of 1, 3 and 10 pe at high gain and trim code 128, at the
