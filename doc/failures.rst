@@ -312,6 +312,15 @@ Benches
    * - The channel bench took 18 minutes at tt.
      - 34 us with a 2 ns maximum step and the clock running throughout.
      - A 10 ns maximum step and a clock of 600 cycles around the search.
+   * - The high-gain range read 2.3 pe at ff_hot and trim code 0, against
+       24 pe at tt (``make datasheet`` on b5f26c0).
+     - The range was taken against the gain of 1 pe alone. At ff_hot the
+       slow peaks follow a line with an offset of about -1 mV, so the gain
+       a photoelectron rose by 5 % from 1 to 10 pe while the INL stayed
+       small.
+     - The range is the largest charge up to which the INL of the peaks
+       stays within 1 %, as the specification measures low-gain linearity.
+       It reads 26 to 39 pe at trim code 0 (commit 7785dd8).
 
 Drawn core
 ----------
