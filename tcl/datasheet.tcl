@@ -88,19 +88,12 @@ proc datasheet::linear_range {charges peaks tolerance_pct} {
         error "linear_range: the smallest charges give no rising peak"
     }
 
-    set previous_charge [lindex $charges 1]
-    set previous_inl 0.0
+    # INL of the charges up to each, from the second, where it is 0
+    set inls [list 0.0]
     for {set last 2} {$last < [llength $charges]} {incr last} {
-        set charge [lindex $charges $last]
-        set inl [measure::inl_percent [lrange $charges 0 $last] [lrange $peaks 0 $last]]
-        if {$inl > $tolerance_pct} {
-            set share [expr {($tolerance_pct - $previous_inl) / ($inl - $previous_inl)}]
-            return [list [expr {$previous_charge + $share * ($charge - $previous_charge)}] 0]
-        }
-        set previous_charge $charge
-        set previous_inl $inl
+        lappend inls [measure::inl_percent [lrange $charges 0 $last] [lrange $peaks 0 $last]]
     }
-    return [list [lindex $charges end] 1]
+    return [largest_within [lrange $charges 1 end] $inls $tolerance_pct]
 }
 
 # settling
