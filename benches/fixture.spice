@@ -6,9 +6,10 @@
 * follow VDD, so that they never lead a supply ramp. The parameter
 * idark is a DC current through the SiPM (dark counts and background light),
 * zero unless a bench sets it.
-.subckt fixture VDD VSS FIRE GAIN_IN PP_EN_IN FINE3_IN FINE2_IN FINE1_IN FINE0_IN SLOW TRIG idark=0
+.subckt fixture VDD VSS FIRE GAIN_IN PP_EN_IN FINE3_IN FINE2_IN FINE1_IN FINE0_IN SLOW TRIG
++ TMODE_IN PEAK1_IN PEAK0_IN CAL_EN_IN CAL_IN idark=0
 xchan VDD VSS in trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 gain pp_en vth
-+ fine3 fine2 fine1 fine0 SLOW TRIG channel
++ fine3 fine2 fine1 fine0 SLOW TRIG tmode peak1 peak0 cal_en cal_in channel
 xsipm in anode FIRE sipm
 xhv anode VSS sipm_bias
 idark in anode {idark}
@@ -38,6 +39,13 @@ rf3 FINE3_IN fine3 1k
 rf2 FINE2_IN fine2 1k
 rf1 FINE1_IN fine1 1k
 rf0 FINE0_IN fine0 1k
+rtmode TMODE_IN tmode 1k
+rpeak1 PEAK1_IN peak1 1k
+rpeak0 PEAK0_IN peak0 1k
+rcal_en CAL_EN_IN cal_en 1k
+
+* injection step source
+rcal_in CAL_IN cal_in 50
 
 * threshold reference
 vvth vth_source VSS {vth}

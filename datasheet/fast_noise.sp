@@ -6,7 +6,13 @@ Fast-path noise at FAST and its noise-trigger rate
 .option sparse
 
 vsupply vdd 0 {vdd}
-xfix vdd 0 fire gain pp_en fine3 fine2 fine1 fine0 slow trig fixture
+xfix vdd 0 fire gain pp_en fine3 fine2 fine1 fine0 slow trig tmode peak1 peak0 cal_en cal_in fixture
+* modes: leading-edge trigger, 100 ns peaking, injector off
+vtmode tmode 0 0
+vpeak1 peak1 0 0
+epeak0 peak0 0 vdd 0 1
+vcal_en cal_en 0 0
+vcal_in cal_in 0 1
 egain gain 0 vdd 0 1
 epp pp_en 0 vdd 0 1
 efine3 fine3 0 vdd 0 1

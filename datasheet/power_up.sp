@@ -8,7 +8,13 @@ Power-up to a settled input and a quiet trigger, then standby
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vmode mode 0 pwl(0 1 300u 1 300.002u 0)
 epp pp_en 0 vol='v(vdd) * v(mode)'
-xfix vdd 0 0 gain pp_en fine3 fine2 fine1 fine0 slow trig fixture
+xfix vdd 0 0 gain pp_en fine3 fine2 fine1 fine0 slow trig tmode peak1 peak0 cal_en cal_in fixture
+* modes: leading-edge trigger, 100 ns peaking, injector off
+vtmode tmode 0 0
+vpeak1 peak1 0 0
+epeak0 peak0 0 vdd 0 1
+vcal_en cal_en 0 0
+vcal_in cal_in 0 1
 egain gain 0 vdd 0 1
 efine3 fine3 0 vdd 0 1
 

@@ -1,7 +1,7 @@
 * SiPM readout channel
 
 .subckt channel VDD VSS IN TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ GAIN PP_EN VTH FINE3 FINE2 FINE1 FINE0 SLOW TRIG
++ GAIN PP_EN VTH FINE3 FINE2 FINE1 FINE0 SLOW TRIG TMODE PEAK1 PEAK0 CAL_EN CAL_IN
 
 * bias
 xbias VDD VSS PP_EN ib_pa ib_buf ib_slow ib_fast ib_disc ib_dac bias_gen
