@@ -56,9 +56,11 @@ cslow SLOW VSS 2p
 ctrig TRIG VSS 20f
 .ends fixture
 
-* CAL counter for the SiPM staircase: each CAL rising edge raises STAIR by
-* 0.5 V, which is 0.5 pe at FIRE. A three-stage ripple counter of toggle
-* flip-flops counts up to seven CAL strobes.
+* CAL staircase for the SiPM: each CAL rising edge raises STAIR by 0.5 V,
+* which is 0.5 pe at FIRE, for up to seven CAL strobes. The count is a
+* thermometer code in a shift register, so that each strobe switches one
+* stage alone. A binary counter's carries convert bit by bit and make FIRE
+* fall before it rises, which injects a charge doublet.
 .subckt cal_charge CAL STAIR
 acal [CAL] [strobe] cal_logic
 .model cal_logic adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
@@ -66,11 +68,15 @@ ahigh high logic_one
 .model logic_one d_pullup
 alow low logic_zero
 .model logic_zero d_pulldown
-acount0 high strobe low low count0 count0_bar toggle
-acount1 high count0_bar low low count1 count1_bar toggle
-acount2 high count1_bar low low count2 count2_bar toggle
-.model toggle d_tff clk_delay=1p set_delay=1p reset_delay=1p ic=0
-acode [count2 count1 count0] [bit2 bit1 bit0] code_level
-.model code_level dac_bridge out_low=0 out_high=1 t_rise=0.5n t_fall=0.5n
-bstair STAIR 0 v = 0.5 * (4 * v(bit2) + 2 * v(bit1) + v(bit0))
+astage1 high strobe low low stage1 stage1_bar stage
+astage2 stage1 strobe low low stage2 stage2_bar stage
+astage3 stage2 strobe low low stage3 stage3_bar stage
+astage4 stage3 strobe low low stage4 stage4_bar stage
+astage5 stage4 strobe low low stage5 stage5_bar stage
+astage6 stage5 strobe low low stage6 stage6_bar stage
+astage7 stage6 strobe low low stage7 stage7_bar stage
+.model stage d_dff clk_delay=1p set_delay=1p reset_delay=1p ic=0
+acode [stage1 stage2 stage3 stage4 stage5 stage6 stage7] [level1 level2 level3 level4 level5 level6 level7] stage_level
+.model stage_level dac_bridge out_low=0 out_high=1 t_rise=0.5n t_fall=0.5n
+bstair STAIR 0 v = 0.5 * (v(level1) + v(level2) + v(level3) + v(level4) + v(level5) + v(level6) + v(level7))
 .ends cal_charge
