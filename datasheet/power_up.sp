@@ -17,6 +17,9 @@ vcal_en cal_en 0 0
 vcal_in cal_in 0 1
 egain gain 0 vdd 0 1
 efine3 fine3 0 vdd 0 1
+vfine2 fine2 0 0
+vfine1 fine1 0 0
+vfine0 fine0 0 0
 
 .option method=gear
 
