@@ -143,7 +143,6 @@ datasheet.
 | `spice/channel.spice` | the top level, which instantiates the leaf cells |
 | `rtl/` | the search logic and its d_cosim wrapper |
 | `benches/` | ngspice decks, their Tcl post-processing, the SiPM model and the threshold bench |
-| `benches/blocks/` | block benches used while the cells were designed |
 | `benches/logic/` | the search logic's bench around a fast-path model, and its reset test |
 | `tcl/` | the measurement library, the model's parameter fit, the datasheet measurements and the logic and flow readers |
 | `model/` | the Verilog-A model of the slow path |
