@@ -108,7 +108,6 @@ C {devices/lab_pin.sym} 1320 330 0 1 {name=l48 lab=VSS}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l49 lab=VSS}
 T {1.5 % wider than MN3 to cancel the offset from OUT sitting below D1} 1340 310 0 0 0.2 0.2 {}
 
-C {devices/capa.sym} 0 1200 0 0 {name=Cw_out value=20f}
+C {devices/parax_cap.sym} 0 1180 0 0 {name=Cw_out gnd=VSS value=20f m=1}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l50 lab=OUT}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l51 lab=VSS}
 T {wire estimate, FAST runs to the discriminator, whose input pair is the main load} 20 1200 0 0 0.2 0.2 {}

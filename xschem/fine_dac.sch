@@ -123,9 +123,8 @@ C {devices/lab_pin.sym} 1600 -70 0 0 {name=l56 lab=VSS}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=l57 lab=VSS}
 T {500k, 1 uA unit at VTH = 0.5 V, same width as RL} 1620 -100 0 0 0.2 0.2 {}
 
-C {devices/capa.sym} 1600 100 0 0 {name=Cw_sense value=0.1p}
+C {devices/parax_cap.sym} 1600 80 0 0 {name=Cw_sense gnd=VSS value=0.1p m=1}
 C {devices/lab_pin.sym} 1600 70 0 0 {name=l58 lab=SENSE}
-C {devices/lab_pin.sym} 1600 130 0 0 {name=l59 lab=VSS}
 T {wire estimate, SENSE leaves the cell for FB} 1620 100 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -300 0 0 {name=MPD L=4 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}

@@ -18,7 +18,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -160 0 0 {name=CF[3:0] W=44.6 L=44.6 MF=1 mo
 C {devices/lab_pin.sym} 0 -190 0 0 {name=l4 lab=OUT}
 C {devices/lab_pin.sym} 0 -130 0 0 {name=l5 lab=VSS}
 T {four 4 pF units, 16 pF keeps the gate-charge kick on REF small} 20 -170 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 -160 0 0 {name=Cw_OUT value=50f}
+C {devices/parax_cap.sym} 200 -180 0 0 {name=Cw_OUT gnd=VSS value=50f m=1}
 C {devices/lab_pin.sym} 200 -190 0 0 {name=l6 lab=OUT}
-C {devices/lab_pin.sym} 200 -130 0 0 {name=l7 lab=VSS}
 T {REF route to the preamplifier input} 220 -170 0 0 0.2 0.2 {}

@@ -146,7 +146,6 @@ C {devices/lab_pin.sym} 2020 -90 0 1 {name=l86 lab=n7[1]}
 C {devices/lab_pin.sym} 1980 -60 0 0 {name=l87 lab=bt[7]}
 C {devices/lab_pin.sym} 2020 -60 0 1 {name=l88 lab=VSS}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l89 lab=TAP}
-C {devices/capa.sym} 2200 -100 0 0 {name=Cw_TAP value=20f}
+C {devices/parax_cap.sym} 2200 -120 0 0 {name=Cw_TAP gnd=VSS value=20f m=1}
 C {devices/lab_pin.sym} 2200 -130 0 0 {name=l90 lab=TAP}
-C {devices/lab_pin.sym} 2200 -70 0 0 {name=l91 lab=VSS}
 T {TAP route to the buffer, about 100 um} 2240 -110 0 0 0.2 0.2 {}
