@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 20 -730 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l2 lab=pt}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=l3 lab=pt}
 C {devices/lab_pin.sym} 20 -700 0 1 {name=l4 lab=VDD}
-T {tail reference diode, 10 uA, 1/50 of the tail} 60 -660 0 0 0.2 0.2 {}
+T {tail reference diode, 10 uA, 1/70 of the tail (W 32 um against 2 x 1128 um)} 60 -660 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=M6 L=2 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -730 0 1 {name=l5 lab=VDD}
