@@ -46,22 +46,23 @@ T {buffered true, same size so
 both phases switch together} 300 -660 0 0 0.2 0.2 {}
 
 T {Resistor string} -160 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} -100 -300 0 0 {name=Rtop W=0.35 L=774.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -100 -300 0 0 {name=Rtop W=1.41 L=3270 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -100 -330 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} -100 -270 0 0 {name=l18 lab=t[256]}
 C {devices/lab_pin.sym} -120 -300 0 0 {name=l19 lab=VSS}
-T {772 kohm, puts t[256] at 0.368 VDD} -60 -310 0 0 0.2 0.2 {}
+T {754 kohm, puts t[256] at 0.371 VDD. Ends at the units' width, so that
+poly width moves ends and units alike and the span fraction holds at every corner} -60 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -100 -160 0 0 {name=Ru[255:0] W=1.41 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -100 -190 0 0 {name=l20 lab=t[256:1]}
 C {devices/lab_pin.sym} -100 -130 0 0 {name=l21 lab=t[255:0]}
 C {devices/lab_pin.sym} -120 -160 0 0 {name=l22 lab=VSS}
 T {1.38 kohm unit, 2.04 mV LSB at 1.47 uA,
 wide body and three contact rows for matching} -60 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -100 -20 0 0 {name=Rbot W=0.35 L=94.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -100 -20 0 0 {name=Rbot W=1.41 L=390 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -100 -50 0 0 {name=l23 lab=t[0]}
 C {devices/lab_pin.sym} -100 10 0 0 {name=l24 lab=VSS}
 C {devices/lab_pin.sym} -120 -20 0 0 {name=l25 lab=VSS}
-T {95 kohm, puts t[0] at 0.078 VDD} -60 -30 0 0 0.2 0.2 {}
+T {90 kohm, puts t[0] at 0.075 VDD, units' width} -60 -30 0 0 0.2 0.2 {}
 
 T {Switch tree, level k decoded by bit k-1} 600 -400 0 0 0.3 0.3 {}
 T {W 0.84 um: eight in series give 23 kohm at tt and 52 kohm at ss_cold with the tap at 0.6 V,
