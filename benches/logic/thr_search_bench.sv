@@ -213,6 +213,11 @@ module thr_search_bench;
         directed("high before CAL", HIGH, HIGH, HIGH, HIGH);
         directed("high on bit 1 only", NONE, NONE, HIGH, NONE);
 
+        // A peak-timed TRIG rises after FAST's peak, 35 to 60 ns after CAL
+        // even for a pulse that only just crosses the threshold.
+        directed("peak-timed 45 ns", 45, 45, 45, 45);
+        directed("peak-timed 60 ns, 1001", 60, NONE, NONE, 60);
+
         $display("thr_search bench: TRIG stuck");
         source = STUCK_LOW;
         search("TRIG stuck low", 4'd0);
