@@ -92,9 +92,20 @@ reset: | build
 flow:
 	bash flow/run.sh
 
-# the channel at the typical corner
+# The channel at the typical corner: start-up, threshold search and pulses.
+# The figures that a user reads are printed at the end, and a picture of the
+# run is drawn beside its log.
+CHANNEL_RUN := build/channel/spec/channel/tt
+
 channel: all
-	signoff sim $(CONFIG) channel --corner tt
+	@echo "channel: one ngspice run of 33.5 us of the whole channel at tt, about 9 minutes on one core"
+	rm -rf build/channel
+	signoff sim $(CONFIG) channel --corner tt --out build/channel
+	@grep '^channel:' $(CHANNEL_RUN)/post.log
+	command -v gnuplot >/dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox
+	gnuplot -e "run='$(CHANNEL_RUN)/channel.txt'" -e "out='$(CHANNEL_RUN)/channel.png'" \
+	  -e "vdd=1.8" benches/post/channel.gp
+	@echo "channel: log $(CHANNEL_RUN)/post.log, picture $(CHANNEL_RUN)/channel.png"
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

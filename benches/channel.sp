@@ -2,10 +2,10 @@ Channel at high gain: start-up, threshold search, then 0, 1, 3 and 10 pe
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sipm.spice
 .include $ROOT/benches/fixture.spice
-.param trim=128 vth=0.5
+.param trim=128 vth=0.5 settled=0
 
-* supply ramp and fixture
-vsupply vdd 0 pwl(0 0 1u {vdd})
+* supply ramp, or a supply that is on from the start when settled=1, and fixture
+vsupply vdd 0 pwl(0 {settled * vdd} 1u {vdd})
 xfix vdd 0 fire gain pp_en fine3 fine2 fine1 fine0 slow trig tmode peak1 peak0 cal_en cal_in fixture
 * modes: leading-edge trigger, 100 ns peaking, injector off
 vtmode tmode 0 0
@@ -35,9 +35,21 @@ bfire fire 0 v = v(cal_stair) + v(pulses)
 
 .control
 set num_threads=1
-save v(slow) v(trig) v(done) i(vsupply) v(vdd) v(fine3) v(fine2) v(fine1) v(fine0)
+save v(slow) v(trig) v(done) i(vsupply) v(vdd) v(fine3) v(fine2) v(fine1) v(fine0) v(xfix.xchan.fast)
 tran 5n 33.5u 0 10n
 let power = -v(vdd) * i(vsupply)
-wrdata channel.txt v(slow) v(trig) v(done) power v(fine3) v(fine2) v(fine1) v(fine0)
+wrdata channel.txt v(slow) v(trig) v(done) power v(fine3) v(fine2) v(fine1) v(fine0) v(xfix.xchan.fast)
+
+* Take active power on the settled channel: with the supply on from the
+* start, the run begins at the operating point, where REF and IN have
+* reached their final levels, which the ramped run reaches only after about
+* 140 us. The logic stays in reset (FINE 8) and no charge arrives.
+destroy all
+alterparam settled = 1
+reset
+save i(vsupply) v(vdd)
+tran 5n 3u 0 10n
+let power = -v(vdd) * i(vsupply)
+wrdata settled.txt power
 .endc
 .end

@@ -8,7 +8,7 @@ set window 150e-9
 set slow_mv_per_pe 10.0
 
 puts "channel: reading the transient"
-lassign [measure::read_table [file join $env(SIGNOFF_DIR) channel.txt] 16] \
+lassign [measure::read_table [file join $env(SIGNOFF_DIR) channel.txt] 18] \
     times slow - trig - done - power - fine3 - fine2 - fine1 - fine0
 set errors 0
 
@@ -76,8 +76,14 @@ foreach pulse $pulses {
     }
 }
 
-# mean power over the pulses
-set active_mw [expr {1e3 * [measure::mean_between $times $power $done_time [lindex $times end]]}]
+# mean power over the pulses, for the log
+set pulses_mw [expr {1e3 * [measure::mean_between $times $power $done_time [lindex $times end]]}]
+puts "channel: mean power from DONE to the end, IN still settling, [format %.3f $pulses_mw] mW"
+
+# active power on the settled channel, at rest
+lassign [measure::read_table [file join $env(SIGNOFF_DIR) settled.txt] 2] settled_times settled_power
+set active_mw [expr {1e3 * [measure::mean_between $settled_times $settled_power 2e-6 3e-6]}]
+puts "channel: active power on the settled channel at rest [format %.3f $active_mw] mW"
 
 puts "errors = $errors"
 puts "active_mw = [format %.4f $active_mw]"
