@@ -4,7 +4,7 @@ set output out
 set datafile commentschars "#"
 set multiplot layout 3,1
 set grid
-set key bottom right
+set key top right
 
 # FINE through the search
 set title "threshold search"
