@@ -372,3 +372,70 @@ Drawn core
        that Magic finds, and signoff's pex check holds it to the schematic
        and to at least half of that capacitance.
        One threshold trial at tt went from 9.2 s to 2.0 s.
+
+Checks after the first landing
+------------------------------
+
+Figures are from schematic runs with the extracted core at the corner
+named, on probe decks outside the project unless a bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At trim code 255 and tt the search kept FINE 9, whose bisected
+       threshold is 0.520 pe, although it keeps the highest code below
+       0.5 pe (FINE 8, 0.465 pe).
+     - The bench's CAL staircase was a ripple counter whose bits reached
+       FIRE one after another, so at each carry FIRE fell to 0 for about a
+       nanosecond before it rose to its new level. The SiPM model then
+       released a charge doublet (minus 1.5 pe and plus 2 pe on the fourth
+       strobe), and FAST peaked at 23.41 mV against 22.35 mV for a clean
+       0.5 pe. The fourth trial, FINE 9 with VT 21.88 mV above FAST's
+       baseline, fired.
+     - The staircase is a thermometer code in a shift register, so each
+       strobe switches one stage alone. Rerun of the same search deck at
+       trim 255 and tt: every trial peaks at 22.35 mV and the search keeps
+       FINE 8. The circuit and the logic were right.
+   * - The settled active power read 2.963 mW at tt in the power-up bench,
+       28 uA above the operating point and the channel bench (2.907 mW).
+     - FINE2 to FINE0 were left open in the power-up deck. The three
+       inverters of the fine DAC's select lines floated near mid-rail, and
+       their shoot-through current grew as the inputs drifted over the
+       300 us run.
+     - The deck drives FINE 8. Rerun at tt (``signoff sim
+       datasheet/datasheet.toml power_up``): 2.907 mW settled, and
+       standby 300.8 uW in place of 368.1 uW. Supply currents by block
+       from an operating point and from a 40 us ramped transient agree
+       within 0.3 uA.
+   * - The trim span fell to 0.4586 V at ff, 1.62 V and 70 C, 2 % above
+       the specification's 0.45 V.
+     - Not the switch tree: at that corner the tap equals its string node
+       within 0.1 uV, and the tree leaks 0.48 nA against the string's
+       1.48 uA. The end resistors were 0.35 um wide and the units 1.41 um,
+       so the ff corner's narrower poly (sw_polycd) raised the end
+       resistors by about 3 % and the units by under 1 %, and the tap
+       fraction fell from 0.2889 to 0.2835.
+     - End resistors at the units' width, which holds the fraction at
+       0.2945 to 0.2949 at tt, ss_cold, ff_hot and ff at 1.62 V and 70 C,
+       and a span fraction raised from 0.2889 to 0.2945, for taps at
+       0.075 and 0.370 VDD. The REF span at ff, 1.62 V and 70 C is
+       0.4764 V (5.9 % margin); the trim bench reads 0.5298, 0.4775 and
+       0.5828 V at tt, ss_cold and ff_hot.
+   * - Active power 2.907 mW at tt, 3 % under the specification's 3 mW,
+       with no room for the peak-timed trigger's comparator.
+     - The preamplifier takes 966 uA and the fast shaper 343 uA of
+       1615 uA (power bench at tt). The fast shaper's falling slope sets
+       the peak-timed walk, so it keeps its current.
+     - Attempt 1, kept: the preamplifier reference from 10 to 8.5 uA
+       (bias_gen MPAS 18 to 15 units), 2.644 mW at tt; walk 8.72 ns at tt
+       and 9.45 ns at ss_cold, high-gain gain 9.88 and 8.67 mV/pe, noise
+       0.0260 and 0.0251 pe, FAST 39.18 mV/pe at ss_cold with a trimmed
+       error of 0.0503 pe and a largest step of 0.0565 pe. Attempt 2, not
+       kept: the reference at 9 uA and the discriminator's comparator and
+       second stage at half their current, 2.688 mW at tt with walk
+       8.58 ns at tt but 9.95 ns at ss_cold (``signoff sim`` of gain,
+       walk, noise, power and threshold on 660fa86 with each change).
