@@ -1,4 +1,5 @@
 Channel at high gain: start-up, threshold search, then 0, 1, 3 and 10 pe
+* run: make channel, or signoff sim signoff/channel.toml channel --corner tt
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sipm.spice
 .include $ROOT/benches/fixture.spice

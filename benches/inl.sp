@@ -1,4 +1,5 @@
 Low-gain linearity, 1 to 200 pe, at trim codes 0 and 255
+* run: signoff sim signoff/channel.toml inl --corner tt
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sipm.spice
 .include $ROOT/benches/fixture.spice

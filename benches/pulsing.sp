@@ -1,4 +1,5 @@
 Power pulsing: 10 us of standby, then 10 pe at 20, 30 and 50 us after enable
+* run: signoff sim signoff/channel.toml pulsing --corner tt
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sipm.spice
 .include $ROOT/benches/fixture.spice

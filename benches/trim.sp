@@ -1,4 +1,5 @@
 Trim DAC transfer
+* run: signoff sim signoff/channel.toml trim --corner tt
 
 * supply and bias generator; the outputs the trim chain does not use are
 * returned to ground

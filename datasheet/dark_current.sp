@@ -1,4 +1,5 @@
 Low-gain range against DC current from the SiPM, at trim code 255
+* run: signoff sim datasheet/datasheet.toml dark_current --corner ss_cold --samples 0
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sipm.spice
 .include $ROOT/benches/fixture.spice

@@ -1,4 +1,5 @@
 Fast-path noise at FAST and its noise-trigger rate
+* run: signoff sim datasheet/datasheet.toml fast_noise --corner tt --samples 0
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sipm.spice
 .include $ROOT/benches/fixture.spice

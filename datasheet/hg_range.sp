@@ -1,4 +1,5 @@
 High-gain range at trim codes 0 and 255
+* run: signoff sim datasheet/datasheet.toml hg_range --corner tt --samples 0
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sipm.spice
 .include $ROOT/benches/fixture.spice

@@ -1,4 +1,5 @@
 Power-up to a settled input and a quiet trigger, then standby
+* run: signoff sim datasheet/datasheet.toml power_up --corner tt --samples 0
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sipm.spice
 .include $ROOT/benches/fixture.spice

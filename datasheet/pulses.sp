@@ -1,4 +1,5 @@
 Slow pulses of 1, 3 and 10 pe at high gain
+* run: signoff sim datasheet/datasheet.toml pulses --corner tt --samples 0
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sipm.spice
 .include $ROOT/benches/fixture.spice
