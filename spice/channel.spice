@@ -23,4 +23,7 @@ xfast VDD VSS pa VTH fast_sum fast_sum fast ib_fast fast_shaper
 xdac VDD VSS VTH FINE3 FINE2 FINE1 FINE0 vt ib_dac dac_loop dac_loop fine_dac
 xdisc VDD VSS fast vt TRIG ib_disc discriminator
 
+* calibration injection: held at the trim buffer's output while disabled
+xcal VDD VSS IN buf CAL_EN CAL_IN cal_inject
+
 .ends channel
