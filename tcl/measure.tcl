@@ -125,6 +125,53 @@ proc measure::gain {peak charge_pe} {
     return [expr {double($peak) / $charge_pe}]
 }
 
+# Largest departure from the baseline over [from, to], with its sign, and
+# its time.
+proc measure::excursion {times values baseline from to} {
+    numbers excursion $times 2
+    numbers excursion $values 2
+    numbers excursion [list $baseline $from $to]
+    same_length excursion $times $values
+    set best 0.0
+    set best_time {}
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} continue
+        set departure [expr {$value - $baseline}]
+        if {$best_time eq "" || abs($departure) > abs($best)} {
+            set best $departure
+            set best_time $time
+        }
+    }
+    if {$best_time eq ""} {
+        error "excursion: no sample between $from and $to"
+    }
+    return [list $best $best_time]
+}
+
+# Integral over [from, to] of the samples inside it, by the trapezoidal
+# rule (a current into a charge).
+proc measure::integral {times values from to} {
+    numbers integral $times 2
+    numbers integral $values 2
+    numbers integral [list $from $to]
+    same_length integral $times $values
+    set area 0.0
+    set count 0
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} continue
+        if {$count > 0} {
+            set area [expr {$area + 0.5 * ($value + $last_value) * ($time - $last_time)}]
+        }
+        set last_time $time
+        set last_value $value
+        incr count
+    }
+    if {$count < 2} {
+        error "integral: fewer than two samples between $from and $to"
+    }
+    return $area
+}
+
 # crossings and time walk
 
 # Every time at which the waveform crosses $level in the given direction,
@@ -165,6 +212,18 @@ proc measure::crossing {times values level {direction rise} {after -Inf}} {
         }
     }
     error "crossing: no $direction through $level"
+}
+
+# Number of rising crossings of $level inside [from, to].
+proc measure::edges_between {times values level from to} {
+    numbers edges_between [list $from $to]
+    set count 0
+    foreach time [crossings $times $values $level rise] {
+        if {$time >= $from && $time <= $to} {
+            incr count
+        }
+    }
+    return $count
 }
 
 # Time walk: spread of the trigger delays of the given pulses.
@@ -457,6 +516,22 @@ proc measure::worst {values minimum maximum} {
         }
     }
     return $worst
+}
+
+# The value furthest from $target, for a figure that is reported against
+# no limit.
+proc measure::furthest {values target} {
+    numbers furthest $values 1
+    numbers furthest [list $target]
+    set furthest {}
+    set distance -1
+    foreach value $values {
+        if {abs($value - $target) > $distance} {
+            set distance [expr {abs($value - $target)}]
+            set furthest $value
+        }
+    }
+    return $furthest
 }
 
 # threshold bisection
