@@ -43,6 +43,13 @@ vinj_buf buf buf_in dc 0 ac 0
 iinj_buf 0 buf dc 0 ac 0
 xfilter buf ref 0 trim_filter
 
+* calibration injector, disabled: its shunt switch holds CI on buf
+vcal_en cal_en_source 0 0
+rcal_en cal_en_source cal_en 1k
+vcal_in cal_in_source 0 1
+rcal_in cal_in_source cal_in 50
+xcal vdd 0 in buf cal_en cal_in cal_inject
+
 * preamplifier, broken between preamp_ota OUT and preamp_feedback PA
 xota vdd 0 ref in pa ib_pa preamp_ota
 vinj_pa pa pa_fb dc 0 ac 0
