@@ -372,3 +372,33 @@ Drawn core
        that Magic finds, and signoff's pex check holds it to the schematic
        and to at least half of that capacitance.
        One threshold trial at tt went from 9.2 s to 2.0 s.
+
+Calibration injector
+--------------------
+
+The first figures came from a SPICE prototype of cal_inject on the channel
+of da6e176, every cell from its schematic, driven with the stimulus of the
+cal bench (one SiPM photoelectron, CAL_EN up at 1.2 us and down at 3.2 us, a
+44.06 mV fall of CAL_IN in between). The figures of the fix are from
+``signoff sim`` of the cal bench with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With a 2 um low-Vt series switch and no dummy, disabling the
+       injector moved SLOW by +0.103 pe at ff_hot and trim code 0, against
+       the limit of 0.1 pe. Enabling moved it by -0.068 to -0.100 pe at
+       the three corners.
+     - Closing the switch puts its whole channel and overlap charge on IN,
+       3 to 4 fC (PA stepped by 2.4 to 3.9 mV). Opening it, CI holds only a few fF behind the 7 kohm
+       resistor, so the charge that leaves on CI's side flows back to IN
+       while the channel still conducts. At ff_hot almost all of it reached
+       IN, at tt about half.
+     - A low-Vt dummy on IN, switched in antiphase just after the series
+       switch. At the full 2 um it left -0.047 pe on disabling at tt, so
+       it is 1.5 um, which splits the rest between the two edges. The steps
+       are at most 0.031 pe at the three corners and both trim codes.
