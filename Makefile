@@ -162,7 +162,7 @@ plots:
 # channel. Name the commit that the run was made on: make results COMMIT=...
 results:
 	test -n "$(COMMIT)" || { echo "results: give COMMIT, the commit of the sign-off run"; exit 1; }
-	tclsh doc/results.tcl build/signoff/channel $(COMMIT) doc/results.rst
+	tclsh doc/results.tcl build/signoff/channel $(COMMIT) doc/results.rst doc/results_own.rst
 
 build:
 	mkdir -p build
