@@ -1,4 +1,5 @@
 Loop gain of every feedback amplifier with its real load
+* run: signoff sim signoff/channel.toml stability --corner tt
 .include $ROOT/benches/sipm.spice
 .param trim=0 gain_level=1 vth=0.5
 
@@ -7,6 +8,7 @@ Loop gain of every feedback amplifier with its real load
 * those of the channel, with fine code 8.
 vsupply vdd 0 {vdd}
 vpp pp_en 0 {vdd}
+vtmode tmode 0 {vdd}
 vgain gain_source 0 {gain_level*vdd}
 rgain gain_source gain 1k
 vvth vth_source 0 {vth}
@@ -34,7 +36,7 @@ vf2 fine2 0 0
 vf1 fine1 0 0
 vf0 fine0 0 0
 
-xbias vdd 0 pp_en ib_pa ib_buf ib_slow ib_fast ib_disc ib_dac bias_gen
+xbias vdd 0 pp_en ib_pa ib_buf ib_slow ib_fast ib_disc ib_dac ib_zc bias_gen
 
 * trim buffer, broken between OUT and INN
 xstring vdd 0 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 tap trim_string
@@ -72,7 +74,13 @@ xdac vdd 0 vth fine3 fine2 fine1 fine0 vt ib_dac dac_fb dac_sense fine_dac
 vinj_dac dac_sense dac_fb dc 0 ac 0
 iinj_dac 0 dac_sense dc 0 ac 0
 
-xdisc vdd 0 fast vt trig ib_disc discriminator
+xdisc vdd 0 fast vt le ib_disc discriminator
+
+* zero_cross on FAST with TMODE high, its offset loop broken between AZO and
+* AZI
+xzc vdd 0 fast vth le tmode ib_zc zc_azo zc_azi trig zero_cross
+vinj_zc zc_azo zc_azi dc 0 ac 0
+iinj_zc 0 zc_azo dc 0 ac 0
 ctrig trig 0 20f
 
 .control
@@ -148,6 +156,17 @@ foreach code 0 255
     set file = loop_ls_{$code}_{$level}_i.txt
     wrdata $file i(vinj_ls)
     alter @iinj_ls[acmag]=0
+    alter @vinj_zc[acmag]=1
+    alter @iinj_zc[acmag]=0
+    ac dec 20 1 10g
+    set file = loop_zc_{$code}_{$level}_v.txt
+    wrdata $file v(zc_azo) v(zc_azi)
+    alter @vinj_zc[acmag]=0
+    alter @iinj_zc[acmag]=1
+    ac dec 20 1 10g
+    set file = loop_zc_{$code}_{$level}_i.txt
+    wrdata $file i(vinj_zc)
+    alter @iinj_zc[acmag]=0
   end
 end
 .endc

@@ -1,4 +1,5 @@
 Bias generator start-up with its receiving cells
+* run: signoff sim signoff/channel.toml startup --corner tt
 .include $ROOT/benches/sipm.spice
 
 * supplies, ramped over 1 us and over 100 us
@@ -14,19 +15,21 @@ eslow_en enable_slow 0 vol='v(supply_slow) * v(mode)'
 vdd_fast supply_fast vdd_fast 0
 vdd_slow supply_slow vdd_slow 0
 
-xfast vdd_fast 0 enable_fast fpa fbuf fslow ffast fdisc fdac bias_gen
-xslow vdd_slow 0 enable_slow spa sbuf sslow sfast sdisc sdac bias_gen
+xfast vdd_fast 0 enable_fast fpa fbuf fslow ffast fdisc fdac fzc bias_gen
+xslow vdd_slow 0 enable_slow spa sbuf sslow sfast sdisc sdac szc bias_gen
 
 * Receiving cells wired as in the channel, each IB input behind a current
 * sense. The trim string is replaced by a tap at code 128 (0.223 VDD), and
-* IN carries the SiPM model.
-.subckt receivers VDD VSS PP_EN pa buf slow fast disc dac
+* IN carries the SiPM model. TMODE follows VDD, so that zero_cross takes its
+* current.
+.subckt receivers VDD VSS PP_EN pa buf slow fast disc dac zc
 vpa pa ib_pa 0
 vbuf buf ib_buf 0
 vslow slow ib_slow 0
 vfast fast ib_fast 0
 vdisc disc ib_disc 0
 vdac dac ib_dac 0
+vzc zc ib_zc 0
 
 * trim buffer and filter
 etap tap VSS VDD VSS 0.2228
@@ -47,13 +50,15 @@ efine3 fine3 VSS VDD VSS 1
 xslow VDD VSS pa_out vth gain slow_out slow_out ib_slow slow_shaper
 xfast VDD VSS pa_out vth fast_sum fast_sum fast_out ib_fast fast_shaper
 xdac VDD VSS vth fine3 VSS VSS VSS vt ib_dac dac_loop dac_loop fine_dac
-xdisc VDD VSS fast_out vt trig ib_disc discriminator
+xdisc VDD VSS fast_out vt le ib_disc discriminator
+etmode tmode VSS VDD VSS 1
+xzc VDD VSS fast_out vth le tmode ib_zc zc_az zc_az trig zero_cross
 cslow slow_out VSS 2p
 ctrig trig VSS 20f
 .ends receivers
 
-xload_fast supply_fast 0 enable_fast fpa fbuf fslow ffast fdisc fdac receivers
-xload_slow supply_slow 0 enable_slow spa sbuf sslow sfast sdisc sdac receivers
+xload_fast supply_fast 0 enable_fast fpa fbuf fslow ffast fdisc fdac fzc receivers
+xload_slow supply_slow 0 enable_slow spa sbuf sslow sfast sdisc sdac szc receivers
 
 * Use Gear integration. Trapezoidal steps ring by 1 % on the sensed currents
 * of the capacitive bias lines and would read as late settling.
@@ -63,9 +68,9 @@ xload_slow supply_slow 0 enable_slow spa sbuf sslow sfast sdisc sdac receivers
 set num_threads=1
 save vdd_fast#branch vdd_slow#branch
 save v.xload_fast.vpa#branch v.xload_fast.vbuf#branch v.xload_fast.vslow#branch
-save v.xload_fast.vfast#branch v.xload_fast.vdisc#branch v.xload_fast.vdac#branch
+save v.xload_fast.vfast#branch v.xload_fast.vdisc#branch v.xload_fast.vdac#branch v.xload_fast.vzc#branch
 save v.xload_slow.vpa#branch v.xload_slow.vbuf#branch v.xload_slow.vslow#branch
-save v.xload_slow.vfast#branch v.xload_slow.vdisc#branch v.xload_slow.vdac#branch
+save v.xload_slow.vfast#branch v.xload_slow.vdisc#branch v.xload_slow.vdac#branch v.xload_slow.vzc#branch
 save @m.xfast.xmsu.msky130_fd_pr__nfet_01v8[id] @m.xfast.xmsw2.msky130_fd_pr__pfet_01v8[id]
 
 echo "startup: both ramps to 150 us"
@@ -77,7 +82,7 @@ let end_fast = 1u
 let end_slow = 100u
 foreach ramp fast slow
   let ramp_end = end_{$ramp}
-  foreach out pa buf slow fast disc dac
+  foreach out pa buf slow fast disc dac zc
     meas tran final find v.xload_{$ramp}.v{$out}#branch at=129u
     let error = abs(v.xload_{$ramp}.v{$out}#branch / final - 1)
     let late = (error gt 0.01) * (time lt 129u) * time

@@ -4,7 +4,7 @@
 + GAIN PP_EN VTH FINE3 FINE2 FINE1 FINE0 SLOW TRIG TMODE PEAK1 PEAK0 CAL_EN CAL_IN
 
 * bias
-xbias VDD VSS PP_EN ib_pa ib_buf ib_slow ib_fast ib_disc ib_dac bias_gen
+xbias VDD VSS PP_EN ib_pa ib_buf ib_slow ib_fast ib_disc ib_dac ib_zc bias_gen
 
 * trim DAC: the buffer's loop closes through net buf
 xstring VDD VSS TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 tap trim_string
@@ -21,6 +21,10 @@ xfast VDD VSS pa VTH fast_sum fast_sum fast ib_fast fast_shaper
 
 * threshold and discriminator: the fine DAC loop closes through net dac_loop
 xdac VDD VSS VTH FINE3 FINE2 FINE1 FINE0 vt ib_dac dac_loop dac_loop fine_dac
-xdisc VDD VSS fast vt TRIG ib_disc discriminator
+xdisc VDD VSS fast vt le ib_disc discriminator
+
+* trigger, LE or in TMODE the crossing that LE armed: its offset loop closes
+* through net zc_az
+xzc VDD VSS fast VTH le TMODE ib_zc zc_az zc_az TRIG zero_cross
 
 .ends channel

@@ -14,6 +14,7 @@ C {devices/opin.sym} -460 -660 0 0 {name=p6 lab=IB_SLOW}
 C {devices/opin.sym} -460 -620 0 0 {name=p7 lab=IB_FAST}
 C {devices/opin.sym} -460 -580 0 0 {name=p8 lab=IB_DISC}
 C {devices/opin.sym} -460 -520 0 0 {name=p9 lab=IB_DAC}
+C {devices/opin.sym} -460 -480 0 0 {name=p10 lab=IB_ZC}
 
 T {Constant-gm core} -160 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -400 0 0 {name=MP1 L=2 W=1 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
@@ -87,9 +88,10 @@ C {devices/lab_pin.sym} 480 240 0 0 {name=l40 lab=PP_EN}
 C {devices/lab_pin.sym} 520 210 0 1 {name=l41 lab=standby}
 C {devices/lab_pin.sym} 520 240 0 1 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l43 lab=VSS}
-T {minimum inverter, drives five switch gates} 560 190 0 0 0.2 0.2 {}
+T {minimum inverter, drives six switch gates} 560 190 0 0 0.2 0.2 {}
 
 T {Outputs} -160 40 0 0 0.3 0.3 {}
+T {Zero-cross output} 840 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 140 0 0 {name=MPA L=2 W=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -120 140 0 0 {name=l44 lab=vp}
 C {devices/lab_pin.sym} -80 110 0 1 {name=l45 lab=VDD}
@@ -126,23 +128,31 @@ C {devices/lab_pin.sym} 120 370 0 1 {name=l65 lab=active[3:0]}
 C {devices/lab_pin.sym} 120 400 0 1 {name=l66 lab=VDD}
 C {devices/lab_pin.sym} 120 430 0 1 {name=l67 lab=IB_SLOW,IB_FAST,IB_DISC,IB_DAC}
 T {switches, off in standby} 140 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 140 0 0 {name=MPZC L=2 W=1 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 140 0 0 {name=l80 lab=vp}
+C {devices/lab_pin.sym} 920 110 0 1 {name=l81 lab=VDD}
+C {devices/lab_pin.sym} 920 140 0 1 {name=l82 lab=VDD}
+C {devices/lab_pin.sym} 920 170 0 1 {name=l83 lab=zc_active}
+T {2.5 uA for zero_cross, which cuts it again while TMODE is low} 940 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 260 0 0 {name=MSZC L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 260 0 0 {name=l84 lab=standby}
+C {devices/lab_pin.sym} 920 230 0 1 {name=l85 lab=zc_active}
+C {devices/lab_pin.sym} 920 260 0 1 {name=l86 lab=VDD}
+C {devices/lab_pin.sym} 920 290 0 1 {name=l87 lab=IB_ZC}
+T {switch, off in standby} 940 250 0 0 0.2 0.2 {}
 
 T {Bias lines across the channel, about 300 um each} -160 500 0 0 0.2 0.2 {}
-C {devices/capa.sym} -100 580 0 0 {name=Cw_IB_PA value=50f}
-C {devices/lab_pin.sym} -100 550 0 0 {name=l68 lab=IB_PA}
-C {devices/lab_pin.sym} -100 610 0 0 {name=l69 lab=VSS}
-C {devices/capa.sym} 0 580 0 0 {name=Cw_IB_BUF value=50f}
-C {devices/lab_pin.sym} 0 550 0 0 {name=l70 lab=IB_BUF}
-C {devices/lab_pin.sym} 0 610 0 0 {name=l71 lab=VSS}
-C {devices/capa.sym} 100 580 0 0 {name=Cw_IB_SLOW value=50f}
-C {devices/lab_pin.sym} 100 550 0 0 {name=l72 lab=IB_SLOW}
-C {devices/lab_pin.sym} 100 610 0 0 {name=l73 lab=VSS}
-C {devices/capa.sym} 200 580 0 0 {name=Cw_IB_FAST value=50f}
-C {devices/lab_pin.sym} 200 550 0 0 {name=l74 lab=IB_FAST}
-C {devices/lab_pin.sym} 200 610 0 0 {name=l75 lab=VSS}
-C {devices/capa.sym} 300 580 0 0 {name=Cw_IB_DISC value=50f}
-C {devices/lab_pin.sym} 300 550 0 0 {name=l76 lab=IB_DISC}
-C {devices/lab_pin.sym} 300 610 0 0 {name=l77 lab=VSS}
-C {devices/capa.sym} 400 580 0 0 {name=Cw_IB_DAC value=50f}
-C {devices/lab_pin.sym} 400 550 0 0 {name=l78 lab=IB_DAC}
-C {devices/lab_pin.sym} 400 610 0 0 {name=l79 lab=VSS}
+C {devices/parax_cap.sym} -100 580 0 0 {name=Cw_IB_PA gnd=VSS value=50f m=1}
+C {devices/lab_pin.sym} -100 570 0 0 {name=l68 lab=IB_PA}
+C {devices/parax_cap.sym} 0 580 0 0 {name=Cw_IB_BUF gnd=VSS value=50f m=1}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l70 lab=IB_BUF}
+C {devices/parax_cap.sym} 100 580 0 0 {name=Cw_IB_SLOW gnd=VSS value=50f m=1}
+C {devices/lab_pin.sym} 100 570 0 0 {name=l72 lab=IB_SLOW}
+C {devices/parax_cap.sym} 200 580 0 0 {name=Cw_IB_FAST gnd=VSS value=50f m=1}
+C {devices/lab_pin.sym} 200 570 0 0 {name=l74 lab=IB_FAST}
+C {devices/parax_cap.sym} 300 580 0 0 {name=Cw_IB_DISC gnd=VSS value=50f m=1}
+C {devices/lab_pin.sym} 300 570 0 0 {name=l76 lab=IB_DISC}
+C {devices/parax_cap.sym} 400 580 0 0 {name=Cw_IB_DAC gnd=VSS value=50f m=1}
+C {devices/lab_pin.sym} 400 570 0 0 {name=l78 lab=IB_DAC}
+C {devices/parax_cap.sym} 500 580 0 0 {name=Cw_IB_ZC gnd=VSS value=50f m=1}
+C {devices/lab_pin.sym} 500 570 0 0 {name=l88 lab=IB_ZC}

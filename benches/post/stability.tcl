@@ -14,6 +14,7 @@ set figures {
     fast_pm_deg {fast {1 0}}
     fine_dac_pm_deg {dac {1 0}}
     level_shift_pm_deg {ls {1 0}}
+    zero_cross_pm_deg {zc {1 0}}
 }
 foreach {figure setting} $figures {
     lassign $setting loop levels
