@@ -167,6 +167,22 @@ proc measure::crossing {times values level {direction rise} {after -Inf}} {
     error "crossing: no $direction through $level"
 }
 
+# Slope in units a second of the waveform where it first crosses $level in
+# the given direction after $after, from the two samples on either side.
+proc measure::slope_at_crossing {times values level {direction rise} {after -Inf}} {
+    set time [crossing $times $values $level $direction $after]
+    set index [lsearch -sorted -real -bisect $times $time]
+    set next [expr {$index + 1}]
+    if {$index < 0 || $next >= [llength $times]} {
+        error "slope_at_crossing: crossing at the end of the record"
+    }
+    set span [expr {[lindex $times $next] - [lindex $times $index]}]
+    if {$span <= 0} {
+        error "slope_at_crossing: times must rise"
+    }
+    return [expr {([lindex $values $next] - [lindex $values $index]) / $span}]
+}
+
 # Time walk: spread of the trigger delays of the given pulses.
 proc measure::walk {delays} {
     numbers walk $delays 2
@@ -566,4 +582,24 @@ proc measure::spice_number {text} {
         set scale [dict get $scales [string tolower $suffix]]
     }
     return [expr {$mantissa * $scale}]
+}
+
+# power
+
+# Mean power delivered by a supply source over [from, to]: the time average
+# of -V I, with I the current into the source's positive terminal as
+# ngspice gives it. The window must hold at least two samples.
+proc measure::supply_power {times voltages currents from to} {
+    numbers supply_power $times 2
+    numbers supply_power $voltages 2
+    numbers supply_power $currents 2
+    same_length supply_power $times $voltages $currents
+    if {$from >= $to} {
+        error "supply_power: the window must start before it ends"
+    }
+    set powers {}
+    foreach voltage $voltages current $currents {
+        lappend powers [expr {-$voltage * $current}]
+    }
+    return [mean_between $times $powers $from $to]
 }

@@ -477,4 +477,58 @@ test bisect-bounds {bounds in the wrong order fail} -body {
     measure::bisect {comparator 0.37} 2.0 0.0 0.002
 } -returnCodes error -match glob -result {*low < high*}
 
+puts "measure: slope at a crossing"
+
+test slope_at_crossing-fall {a falling ramp gives its own negative slope} -body {
+    set times [ramp 0 20e-9 201]
+    set values [lmap t $times {expr {0.02 - 2e6 * $t}}]
+    format %.4g [measure::slope_at_crossing $times $values 0.0 fall]
+} -result -2e+06
+
+test slope_at_crossing-after {the crossing after the given time, of two} -body {
+    set times [ramp 0 40e-9 401]
+    set values [lmap t $times {expr {$t < 20e-9 ? 1e6 * $t - 5e-3 : 0.03 - 3e6 * ($t - 20e-9)}}]
+    list [format %.4g [measure::slope_at_crossing $times $values 0.0 rise]] \
+        [format %.4g [measure::slope_at_crossing $times $values 0.0 fall 10e-9]]
+} -result {1e+06 -3e+06}
+
+test slope_at_crossing-none {no crossing fails} -body {
+    measure::slope_at_crossing {0 1e-9 2e-9} {0.1 0.2 0.3} 0.0 fall
+} -returnCodes error -match glob -result {crossing: no fall*}
+
+puts "measure: supply power"
+
+test supply_power-known {1.8 V at -2 mA delivers 3.6 mW} -body {
+    set times [ramp 0 300e-9 31]
+    set volts [lmap t $times {expr {1.8}}]
+    set amps [lmap t $times {expr {-2e-3}}]
+    format %.6g [measure::supply_power $times $volts $amps 50e-9 300e-9]
+} -result 0.0036
+
+test supply_power-window {only the window counts, a pulse after it is left out} -body {
+    set times [ramp 0 400e-9 401]
+    set volts [lmap t $times {expr {1.8}}]
+    set amps [lmap t $times {expr {$t > 310e-9 ? -10e-3 : -1e-3}}]
+    format %.6g [measure::supply_power $times $volts $amps 50e-9 300e-9]
+} -result 0.0018
+
+test supply_power-sign {current out of the source's positive end reads as negative power} -body {
+    set times [ramp 0 300e-9 31]
+    set volts [lmap t $times {expr {1.8}}]
+    set amps [lmap t $times {expr {1e-3}}]
+    format %.6g [measure::supply_power $times $volts $amps 0 300e-9]
+} -result -0.0018
+
+test supply_power-short {unequal lists fail} -body {
+    measure::supply_power {0 1e-9 2e-9} {1.8 1.8 1.8} {-1e-3 -1e-3} 0 2e-9
+} -returnCodes error -match glob -result {*unequal length}
+
+test supply_power-empty {a window with no samples fails} -body {
+    measure::supply_power {0 1e-9 2e-9} {1.8 1.8 1.8} {-1e-3 -1e-3 -1e-3} 5e-9 6e-9
+} -returnCodes error -match glob -result {mean_between: fewer than two samples*}
+
+test supply_power-garbled {a word among the currents fails} -body {
+    measure::supply_power {0 1e-9 2e-9} {1.8 1.8 1.8} {-1e-3 nan -1e-3} 0 2e-9
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests

@@ -1,22 +1,32 @@
-# Fast-path time walk
+# Trigger time walk and rest power in both modes
 
 source [file join [file dirname [info script]] .. .. tcl measure.tcl]
 
 set vdd $env(SIGNOFF_VDD)
-puts "walk: reading the transient"
-lassign [measure::read_table [file join $env(SIGNOFF_DIR) walk.txt] 4] times fire - trig
+set figures {0 {le_walk_ns le_mw leading-edge} 1 {walk_ns tmode_mw peak-timed}}
+foreach {level names} $figures {
+    lassign $names walk_name power_name mode
+    puts "walk: reading the $mode transient"
+    lassign [measure::read_table [file join $env(SIGNOFF_DIR) walk_$level.txt] 8] \
+        times fire - trig - supply - current
 
-# delay from each charge step to its TRIG edge
-set delays {}
-foreach {charge level after} {1 0.5 0 10 6.0 1e-6} {
-    set injected [measure::crossing $times $fire $level rise $after]
-    set edge [measure::crossing $times $trig [expr {$vdd / 2}] rise $injected]
-    set delay [expr {($edge - $injected) * 1e9}]
-    if {$delay > 200} {
-        error "walk: no TRIG within 200 ns of the $charge pe pulse"
+    # delay from each charge step to its TRIG edge
+    set delays {}
+    foreach {charge level_v after} {1 0.5 0 10 6.0 1e-6} {
+        set injected [measure::crossing $times $fire $level_v rise $after]
+        set edge [measure::crossing $times $trig [expr {$vdd / 2}] rise $injected]
+        set delay [expr {($edge - $injected) * 1e9}]
+        if {$delay > 200} {
+            error "walk: no TRIG within 200 ns of the $charge pe pulse, $mode mode"
+        }
+        puts "walk: $mode, $charge pe triggers [format %.2f $delay] ns after injection"
+        lappend delays $delay
     }
-    puts "walk: $charge pe triggers [format %.2f $delay] ns after injection"
-    lappend delays $delay
-}
+    puts "$walk_name = [format %.3f [measure::walk $delays]]"
 
-puts "walk_ns = [format %.3f [measure::walk $delays]]"
+    # Rest power: the mean of VDD times the supply current from 50 ns, once
+    # the start from the operating point is past, to the first charge at
+    # 300 ns. No charge or edge falls in that window.
+    set power [measure::supply_power $times $supply $current 50e-9 300e-9]
+    puts "$power_name = [format %.4f [expr {1e3 * $power}]]"
+}
