@@ -7,6 +7,15 @@ source [file join $root tcl measure.tcl]
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set trims {0 255}
+
+# Mode: le (TMODE low, the default) or tmode. With TMODE high the bench
+# keeps only the search and the bisection at the found code, since the fine
+# DAC and its steps do not depend on the mode.
+set mode [expr {[llength $argv] > 0 ? [lindex $argv 0] : "le"}]
+if {$mode ni {le tmode}} {
+    error "threshold: mode must be le or tmode, got '$mode'"
+}
+set tmode_level [expr {$mode eq "tmode" ? 1 : 0}]
 set probe_codes {0 8 15}
 set tolerance 0.004
 set target 0.5
@@ -22,12 +31,12 @@ puts $channel "Threshold search and bisection
 .include $root/spice/channel.spice
 .include $root/benches/sipm.spice
 .include $root/benches/fixture.spice
-.param trim=0 vth=0.5 search=1 code=8 npe=0
+.param trim=0 vth=0.5 search=1 code=8 npe=0 tmode_level=$tmode_level
 
 vsupply vdd 0 {vdd}
 xfix vdd 0 fire gain pp_en fine3 fine2 fine1 fine0 slow trig tmode peak1 peak0 cal_en cal_in fixture
-* modes: leading-edge trigger, 100 ns peaking, injector off
-vtmode tmode 0 0
+* modes: trigger as the bench's mode, 100 ns peaking, injector off
+vtmode tmode 0 {tmode_level*vdd}
 vpeak1 peak1 0 0
 epeak0 peak0 0 vdd 0 1
 vcal_en cal_en 0 0
@@ -103,7 +112,9 @@ proc setup {args} {
 send "set num_threads=1"
 send "save v(trig) v(done) v(s3) v(s2) v(s1) v(s0) v(xfix.xchan.fast) v(xfix.xchan.vt) v(xfix.vth)"
 
-# one injection of $charge pe at code $code: fired, quiet or high
+# One injection of $charge pe at code $code: fired, quiet or high. With
+# TMODE high TRIG is a pulse of about 40 ns some 45 ns after the charge,
+# well inside the window.
 proc trial {code charge} {
     global vdd
     setup search 0 code $code npe $charge
@@ -135,6 +146,13 @@ foreach trim $trims {
         set found [expr {$found | (($level > $vdd / 2) << $bit)}]
     }
     puts "threshold: trim $trim, DONE after [format %.2f [expr {$done_time * 1e6}]] us at FINE $found"
+
+    if {$mode eq "tmode"} {
+        set fires [measure::bisect [list trial $found] 0.0 3.0 $tolerance]
+        puts "threshold: trim $trim, TMODE high, code $found fires at [format %.3f $fires] pe"
+        lappend errors [expr {abs($fires - $target)}]
+        continue
+    }
 
     # signal at FAST for one photoelectron
     setup search 0 code 15 npe 1
@@ -191,6 +209,9 @@ puts $ngspice quit
 catch {close $ngspice}
 
 puts "error_pe = [format %.4f [measure::worst $errors {} 0.1]]"
+if {$mode eq "tmode"} {
+    exit 0
+}
 # the untrimmed threshold further from 0.5 pe
 set worst_untrimmed [lindex $untrimmed 0]
 foreach value $untrimmed {
