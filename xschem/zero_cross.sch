@@ -214,7 +214,7 @@ N 4350 -60 4350 40 {lab=arm}
 N 4350 40 4430 40 {lab=arm}
 N 4470 -120 4470 -60 {lab=arm_d_n}
 N 4470 -60 4470 10 {lab=arm_d_n}
-N 4470 70 4470 120 {lab=kx}
+N 4470 70 4470 150 {lab=kx}
 N 4470 -60 4650 -60 {lab=arm_d_n}
 N 4650 -60 4650 -20 {lab=arm_d_n}
 N 4830 -110 4830 -60 {lab=arm_d_n}
@@ -579,119 +579,118 @@ C {devices/lab_wire.sym} 4140 -60 0 0 {name=l142 sig_type=std_logic lab=arm_n}
 C {sky130_fd_pr/pfet_01v8.sym} 4450 -150 0 0 {name=MKP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {resets at once} 4490 -145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4450 40 0 0 {name=MKN1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4450 150 0 0 {name=MKN2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {2.5 uA: CK reaches the trip in 10 ns} 4490 155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4470 180 0 0 {name=RK W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
+T {about 170 kohm with CK: the trip of MQ1 9 to 14 ns after the arm, no bias line kicked} 4490 185 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 4470 -180 0 1 {name=l143 lab=VDD}
 C {devices/lab_pin.sym} 4470 -150 0 1 {name=l144 lab=VDD}
-C {devices/lab_pin.sym} 4470 180 0 1 {name=l145 lab=VSS}
-C {devices/lab_pin.sym} 4470 150 0 1 {name=l146 lab=VSS}
-C {devices/lab_pin.sym} 4470 40 0 1 {name=l147 lab=VSS}
-C {devices/lab_pin.sym} 4430 150 0 0 {name=l148 lab=ib_in}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4650 10 0 0 {name=CK model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-T {20 fF} 4670 15 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4650 40 0 0 {name=l149 lab=VSS}
+C {devices/lab_pin.sym} 4470 40 0 1 {name=l145 lab=VSS}
+C {devices/lab_pin.sym} 4470 210 0 0 {name=l146 lab=VSS}
+C {devices/lab_pin.sym} 4450 180 0 0 {name=l147 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4650 10 0 0 {name=CK model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {55 fF} 4670 15 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4650 40 0 0 {name=l148 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4850 -110 0 0 {name=MQ1P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {square up} 4890 -105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4850 -10 0 0 {name=MQ1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4870 -140 0 1 {name=l150 lab=VDD}
-C {devices/lab_pin.sym} 4870 -110 0 1 {name=l151 lab=VDD}
-C {devices/lab_pin.sym} 4870 20 0 1 {name=l152 lab=VSS}
-C {devices/lab_pin.sym} 4870 -10 0 1 {name=l153 lab=VSS}
+C {devices/lab_pin.sym} 4870 -140 0 1 {name=l149 lab=VDD}
+C {devices/lab_pin.sym} 4870 -110 0 1 {name=l150 lab=VDD}
+C {devices/lab_pin.sym} 4870 20 0 1 {name=l151 lab=VSS}
+C {devices/lab_pin.sym} 4870 -10 0 1 {name=l152 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 5050 -110 0 0 {name=MQ2P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5050 -10 0 0 {name=MQ2N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 5070 -140 0 1 {name=l154 lab=VDD}
-C {devices/lab_pin.sym} 5070 -110 0 1 {name=l155 lab=VDD}
-C {devices/lab_pin.sym} 5070 20 0 1 {name=l156 lab=VSS}
-C {devices/lab_pin.sym} 5070 -10 0 1 {name=l157 lab=VSS}
+C {devices/lab_pin.sym} 5070 -140 0 1 {name=l153 lab=VDD}
+C {devices/lab_pin.sym} 5070 -110 0 1 {name=l154 lab=VDD}
+C {devices/lab_pin.sym} 5070 20 0 1 {name=l155 lab=VSS}
+C {devices/lab_pin.sym} 5070 -10 0 1 {name=l156 lab=VSS}
 T {set and timeout} 5300 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5300 -150 0 0 {name=MS1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {NOR, no current at rest} 5340 -145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5300 -60 0 0 {name=MS2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5300 60 0 0 {name=MS3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 5500 60 0 0 {name=MS4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 5320 -180 0 1 {name=l158 lab=VDD}
-C {devices/lab_pin.sym} 5320 -150 0 1 {name=l159 lab=VDD}
-C {devices/lab_pin.sym} 5320 90 0 1 {name=l160 lab=VSS}
-C {devices/lab_pin.sym} 5320 60 0 1 {name=l161 lab=VSS}
-C {devices/lab_pin.sym} 5520 90 0 1 {name=l162 lab=VSS}
-C {devices/lab_pin.sym} 5520 60 0 1 {name=l163 lab=VSS}
-C {devices/lab_pin.sym} 5320 -60 0 1 {name=l164 lab=VDD}
-C {devices/lab_pin.sym} 5280 -60 0 0 {name=l165 lab=oc}
-C {devices/lab_pin.sym} 5480 60 0 0 {name=l166 lab=oc}
+C {devices/lab_pin.sym} 5320 -180 0 1 {name=l157 lab=VDD}
+C {devices/lab_pin.sym} 5320 -150 0 1 {name=l158 lab=VDD}
+C {devices/lab_pin.sym} 5320 90 0 1 {name=l159 lab=VSS}
+C {devices/lab_pin.sym} 5320 60 0 1 {name=l160 lab=VSS}
+C {devices/lab_pin.sym} 5520 90 0 1 {name=l161 lab=VSS}
+C {devices/lab_pin.sym} 5520 60 0 1 {name=l162 lab=VSS}
+C {devices/lab_pin.sym} 5320 -60 0 1 {name=l163 lab=VDD}
+C {devices/lab_pin.sym} 5280 -60 0 0 {name=l164 lab=oc}
+C {devices/lab_pin.sym} 5480 60 0 0 {name=l165 lab=oc}
 C {sky130_fd_pr/nfet_01v8.sym} 5750 60 0 0 {name=MX1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {pulls x_n low} 5790 65 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 5770 90 0 1 {name=l167 lab=VSS}
-C {devices/lab_pin.sym} 5770 60 0 1 {name=l168 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5750 -150 0 0 {name=MXT L=1.7 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {timeout 1.5 uA, 40 ns} 5790 -145 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 5730 -150 0 0 {name=l169 lab=pb}
-C {devices/lab_pin.sym} 5770 -180 0 1 {name=l170 lab=VDD}
-C {devices/lab_pin.sym} 5770 -150 0 1 {name=l171 lab=VDD}
+C {devices/lab_pin.sym} 5770 90 0 1 {name=l166 lab=VSS}
+C {devices/lab_pin.sym} 5770 60 0 1 {name=l167 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5750 -150 0 0 {name=MXT L=1 W=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {timeout 1.25 uA, 40 ns} 5790 -145 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 5730 -150 0 0 {name=l168 lab=pb}
+C {devices/lab_pin.sym} 5770 -180 0 1 {name=l169 lab=VDD}
+C {devices/lab_pin.sym} 5770 -150 0 1 {name=l170 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 6050 -150 0 0 {name=MXOFF L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {x_n high while TMODE is low} 6090 -145 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 6030 -150 0 0 {name=l172 lab=TMODE}
-C {devices/lab_pin.sym} 6070 -180 0 1 {name=l173 lab=VDD}
-C {devices/lab_pin.sym} 6070 -150 0 1 {name=l174 lab=VDD}
+C {devices/lab_pin.sym} 6030 -150 0 0 {name=l171 lab=TMODE}
+C {devices/lab_pin.sym} 6070 -180 0 1 {name=l172 lab=VDD}
+C {devices/lab_pin.sym} 6070 -150 0 1 {name=l173 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 60 0 0 {name=CX model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 T {55 fF} 6320 65 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 6300 90 0 0 {name=l175 lab=VSS}
+C {devices/lab_pin.sym} 6300 90 0 0 {name=l174 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 6500 -110 0 0 {name=MYP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 6500 -10 0 0 {name=MYN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6520 -140 0 1 {name=l176 lab=VDD}
-C {devices/lab_pin.sym} 6520 -110 0 1 {name=l177 lab=VDD}
-C {devices/lab_pin.sym} 6520 20 0 1 {name=l178 lab=VSS}
-C {devices/lab_pin.sym} 6520 -10 0 1 {name=l179 lab=VSS}
-C {devices/lab_wire.sym} 6400 -60 0 0 {name=l180 sig_type=std_logic lab=x_n}
+C {devices/lab_pin.sym} 6520 -140 0 1 {name=l175 lab=VDD}
+C {devices/lab_pin.sym} 6520 -110 0 1 {name=l176 lab=VDD}
+C {devices/lab_pin.sym} 6520 20 0 1 {name=l177 lab=VSS}
+C {devices/lab_pin.sym} 6520 -10 0 1 {name=l178 lab=VSS}
+C {devices/lab_wire.sym} 6400 -60 0 0 {name=l179 sig_type=std_logic lab=x_n}
 C {sky130_fd_pr/pfet_01v8.sym} 6650 -110 0 0 {name=MYBP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 6650 -10 0 0 {name=MYBN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6670 -140 0 1 {name=l181 lab=VDD}
-C {devices/lab_pin.sym} 6670 -110 0 1 {name=l182 lab=VDD}
-C {devices/lab_pin.sym} 6670 20 0 1 {name=l183 lab=VSS}
-C {devices/lab_pin.sym} 6670 -10 0 1 {name=l184 lab=VSS}
-C {devices/lab_pin.sym} 6560 -60 0 0 {name=l185 lab=y}
-C {devices/lab_pin.sym} 6750 -60 0 1 {name=l186 lab=y_b}
+C {devices/lab_pin.sym} 6670 -140 0 1 {name=l180 lab=VDD}
+C {devices/lab_pin.sym} 6670 -110 0 1 {name=l181 lab=VDD}
+C {devices/lab_pin.sym} 6670 20 0 1 {name=l182 lab=VSS}
+C {devices/lab_pin.sym} 6670 -10 0 1 {name=l183 lab=VSS}
+C {devices/lab_pin.sym} 6560 -60 0 0 {name=l184 lab=y}
+C {devices/lab_pin.sym} 6750 -60 0 1 {name=l185 lab=y_b}
 T {output} 6400 250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6400 400 0 0 {name=MN1P1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {LE while TMODE is low} 6440 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6650 400 0 0 {name=MN1P2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 6400 530 0 0 {name=MN1N1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 6400 630 0 0 {name=MN1N2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6420 370 0 1 {name=l187 lab=VDD}
-C {devices/lab_pin.sym} 6420 400 0 1 {name=l188 lab=VDD}
-C {devices/lab_pin.sym} 6670 370 0 1 {name=l189 lab=VDD}
-C {devices/lab_pin.sym} 6670 400 0 1 {name=l190 lab=VDD}
-C {devices/lab_pin.sym} 6420 660 0 1 {name=l191 lab=VSS}
-C {devices/lab_pin.sym} 6420 630 0 1 {name=l192 lab=VSS}
-C {devices/lab_pin.sym} 6420 530 0 1 {name=l193 lab=VSS}
-C {devices/lab_pin.sym} 6380 465 0 0 {name=l194 lab=LE}
-C {devices/lab_pin.sym} 6600 690 0 1 {name=l195 lab=tmode_n}
+C {devices/lab_pin.sym} 6420 370 0 1 {name=l186 lab=VDD}
+C {devices/lab_pin.sym} 6420 400 0 1 {name=l187 lab=VDD}
+C {devices/lab_pin.sym} 6670 370 0 1 {name=l188 lab=VDD}
+C {devices/lab_pin.sym} 6670 400 0 1 {name=l189 lab=VDD}
+C {devices/lab_pin.sym} 6420 660 0 1 {name=l190 lab=VSS}
+C {devices/lab_pin.sym} 6420 630 0 1 {name=l191 lab=VSS}
+C {devices/lab_pin.sym} 6420 530 0 1 {name=l192 lab=VSS}
+C {devices/lab_pin.sym} 6380 465 0 0 {name=l193 lab=LE}
+C {devices/lab_pin.sym} 6600 690 0 1 {name=l194 lab=tmode_n}
 C {sky130_fd_pr/pfet_01v8.sym} 6400 850 0 0 {name=MN2P1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {y while TMODE is high} 6440 855 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6650 850 0 0 {name=MN2P2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 6400 980 0 0 {name=MN2N1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 6400 1080 0 0 {name=MN2N2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6420 820 0 1 {name=l196 lab=VDD}
-C {devices/lab_pin.sym} 6420 850 0 1 {name=l197 lab=VDD}
-C {devices/lab_pin.sym} 6670 820 0 1 {name=l198 lab=VDD}
-C {devices/lab_pin.sym} 6670 850 0 1 {name=l199 lab=VDD}
-C {devices/lab_pin.sym} 6420 1110 0 1 {name=l200 lab=VSS}
-C {devices/lab_pin.sym} 6420 1080 0 1 {name=l201 lab=VSS}
-C {devices/lab_pin.sym} 6420 980 0 1 {name=l202 lab=VSS}
-C {devices/lab_pin.sym} 6380 915 0 0 {name=l203 lab=y}
-C {devices/lab_pin.sym} 6600 1140 0 1 {name=l204 lab=TMODE}
+C {devices/lab_pin.sym} 6420 820 0 1 {name=l195 lab=VDD}
+C {devices/lab_pin.sym} 6420 850 0 1 {name=l196 lab=VDD}
+C {devices/lab_pin.sym} 6670 820 0 1 {name=l197 lab=VDD}
+C {devices/lab_pin.sym} 6670 850 0 1 {name=l198 lab=VDD}
+C {devices/lab_pin.sym} 6420 1110 0 1 {name=l199 lab=VSS}
+C {devices/lab_pin.sym} 6420 1080 0 1 {name=l200 lab=VSS}
+C {devices/lab_pin.sym} 6420 980 0 1 {name=l201 lab=VSS}
+C {devices/lab_pin.sym} 6380 915 0 0 {name=l202 lab=y}
+C {devices/lab_pin.sym} 6600 1140 0 1 {name=l203 lab=TMODE}
 C {sky130_fd_pr/pfet_01v8.sym} 6900 600 0 0 {name=MOP1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {drives TRIG and its 20 fF as the discriminator did} 6940 605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7150 600 0 0 {name=MOP2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 6900 730 0 0 {name=MON1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 6900 830 0 0 {name=MON2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6920 570 0 1 {name=l205 lab=VDD}
-C {devices/lab_pin.sym} 6920 600 0 1 {name=l206 lab=VDD}
-C {devices/lab_pin.sym} 7170 570 0 1 {name=l207 lab=VDD}
-C {devices/lab_pin.sym} 7170 600 0 1 {name=l208 lab=VDD}
-C {devices/lab_pin.sym} 6920 860 0 1 {name=l209 lab=VSS}
-C {devices/lab_pin.sym} 6920 830 0 1 {name=l210 lab=VSS}
-C {devices/lab_pin.sym} 6920 730 0 1 {name=l211 lab=VSS}
-C {devices/lab_pin.sym} 7300 660 0 1 {name=l212 lab=TRIG}
+C {devices/lab_pin.sym} 6920 570 0 1 {name=l204 lab=VDD}
+C {devices/lab_pin.sym} 6920 600 0 1 {name=l205 lab=VDD}
+C {devices/lab_pin.sym} 7170 570 0 1 {name=l206 lab=VDD}
+C {devices/lab_pin.sym} 7170 600 0 1 {name=l207 lab=VDD}
+C {devices/lab_pin.sym} 6920 860 0 1 {name=l208 lab=VSS}
+C {devices/lab_pin.sym} 6920 830 0 1 {name=l209 lab=VSS}
+C {devices/lab_pin.sym} 6920 730 0 1 {name=l210 lab=VSS}
+C {devices/lab_pin.sym} 7300 660 0 1 {name=l211 lab=TRIG}
 C {devices/parax_cap.sym} 6150 510 0 0 {name=Cw_le gnd=VSS value=5f m=1}
 T {wire from the discriminator} 6170 515 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 6150 500 0 0 {name=l213 lab=LE}
+C {devices/lab_pin.sym} 6150 500 0 0 {name=l212 lab=LE}
