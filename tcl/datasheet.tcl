@@ -61,6 +61,29 @@ proc datasheet::rice_rate {frequencies densities level} {
     return [list $rms $zero_rate $rate]
 }
 
+# Timing jitter of a threshold crossing: the rms of the noise at the
+# crossing node, from its one-sided density (V/rtHz), over the magnitude of
+# the node's slope there (V/s). The result is in seconds, and it is an
+# estimate, since the channel's devices are silent in transient.
+proc datasheet::timing_jitter {frequencies densities slope} {
+    measure::numbers timing_jitter $frequencies 2
+    measure::numbers timing_jitter $densities 2
+    measure::numbers timing_jitter [list $slope]
+    measure::same_length timing_jitter $frequencies $densities
+    if {$slope == 0} {
+        error "timing_jitter: the slope at the crossing is zero"
+    }
+    set powers {}
+    foreach density $densities {
+        if {$density < 0} {
+            error "timing_jitter: negative noise density $density"
+        }
+        lappend powers [expr {$density * $density}]
+    }
+    set rms [expr {sqrt([integral timing_jitter $frequencies $powers])}]
+    return [list $rms [expr {$rms / abs($slope)}]]
+}
+
 # linear range
 
 # The largest charge up to which the peaks stay within tolerance_pct of

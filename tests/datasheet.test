@@ -19,6 +19,39 @@ proc flat {density band count} {
     return [list $frequencies $densities]
 }
 
+puts "datasheet: timing jitter"
+
+test jitter-flat {1 mV rms over 1 mV/ns is 1 ns} -body {
+    lassign [flat 1e-6 1e6 1000] frequencies densities
+    lassign [datasheet::timing_jitter $frequencies $densities 1e6] rms jitter
+    list [near $rms 1e-3 1e-9] [near $jitter 1e-9 1e-15]
+} -result {1 1}
+
+test jitter-slope {twice the slope halves the jitter, a falling slope counts the same} -body {
+    lassign [flat 1e-6 1e6 1000] frequencies densities
+    set steep [lindex [datasheet::timing_jitter $frequencies $densities -2e6] 1]
+    set slow [lindex [datasheet::timing_jitter $frequencies $densities 1e6] 1]
+    list [near $steep 0.5e-9 1e-15] [near $slow 1e-9 1e-15]
+} -result {1 1}
+
+test jitter-density {twice the density doubles the jitter} -body {
+    lassign [flat 2e-6 1e6 1000] frequencies densities
+    near [lindex [datasheet::timing_jitter $frequencies $densities 1e6] 1] 2e-9 1e-15
+} -result 1
+
+test jitter-flat_slope {a slope of zero fails} -body {
+    lassign [flat 1e-6 1e6 10] frequencies densities
+    datasheet::timing_jitter $frequencies $densities 0.0
+} -returnCodes error -match glob -result {*slope at the crossing is zero}
+
+test jitter-garbled {a word among the densities fails} -body {
+    datasheet::timing_jitter {1e3 1e4 1e5} {1e-6 x 1e-6} 1e6
+} -returnCodes error -match glob -result {*not a number*}
+
+test jitter-order {frequencies that fall fail} -body {
+    datasheet::timing_jitter {1e5 1e4 1e3} {1e-6 1e-6 1e-6} 1e6
+} -returnCodes error -match glob -result {*x must rise}
+
 puts "datasheet: noise triggers"
 
 test rice-flat {flat band: rms, zero rate B/sqrt(3), rate at two rms} -body {
