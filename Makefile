@@ -12,7 +12,7 @@ PEX      := $(DRAWN:%=build/pex/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists layout pex rtl model model-fit model-linearity model-train check test test-tcl test-rtl \
-        logic reset flow channel signoff crossings datasheet plots results clean
+        logic reset flow channel signoff crossings threshold-tmode datasheet plots results clean
 
 all: netlists layout pex rtl model
 
@@ -108,6 +108,14 @@ crossings: all
 	signoff sim crossings/crossings.toml startup stability trim gain walk noise threshold \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings
 
+# The threshold search and bisection with TMODE high over the eight mismatch
+# samples at tt, outside CI, on JOBS cores. The figures land in
+# build/threshold-tmode.
+JOBS ?= 2
+
+threshold-tmode: all
+	signoff sim $(CONFIG) threshold_tmode --corner tt --samples 8 -j $(JOBS) --out build/threshold-tmode
+
 # Long records on the slow-path model, outside CI. The model's parameters are
 # fitted first by the bench model at each corner, into build/model-fit.
 MODEL_CORNERS := tt,ss_cold,ff_hot
@@ -126,10 +134,11 @@ model-train: model-fit
 	tclsh benches/model_records.tcl train build/model-fit/spec/model build/model-train
 
 # Datasheet figures beyond the specification's rows, outside CI: fast-path
-# noise, high-gain range, power-up and standby, and slow pulses at the three
-# corners, then the DC current from the SiPM at ss_cold.
+# noise, high-gain range, power-up and standby, slow pulses, and trigger
+# latency and jitter at the three corners, then the DC current from the SiPM
+# at ss_cold.
 datasheet: all
-	signoff sim datasheet/datasheet.toml fast_noise hg_range power_up pulses \
+	signoff sim datasheet/datasheet.toml fast_noise hg_range power_up pulses trigger \
 	  --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet
 	signoff sim datasheet/datasheet.toml dark_current --corner ss_cold --samples 0 \
 	  --out build/datasheet-dark
