@@ -372,3 +372,72 @@ Drawn core
        that Magic finds, and signoff's pex check holds it to the schematic
        and to at least half of that capacitance.
        One threshold trial at tt went from 9.2 s to 2.0 s.
+
+Peak-timed trigger
+------------------
+
+The zero-cross cell was designed on a cell bench outside the project:
+zero_cross and bias_gen, driven by FAST recorded from the channel's walk
+deck at 1 and 10 pe, with LE from a source at the channel's LE times. The
+channel figures below come from a probe of the walk deck in both modes
+(0.1 ns steps) or from ``signoff sim`` of the benches, with the extracted
+core and the other cells from their schematics. Every cell-bench figure is
+from the schematic before the cell's first commit (00bdf8d).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Comparator delay 0.9 ns shorter at 10 pe than at 1 pe at tt and
+       1.8 ns at ss_cold, with three resistor-loaded stages of gain 2.2
+       (cell bench).
+     - The stages' gain was too low for their bandwidth. The mirror stage
+       that makes the decision saw about 15 mV/ns at 1 pe, needed some
+       100 mV at its input to switch, and slewed its output by 0.5 V at
+       5 uA.
+     - Four stages of gain 4 to 5 (147 kohm loads at 3 uA a side), a
+       small LVT mirror (W 0.5 um, L 0.25 um) whose output trips at
+       balance, and 6 uA in the decision pair: 0.28, 0.86 and 0.38 ns of
+       walk at tt, ss_cold and ff_hot on the cell bench.
+   * - At ff_hot the offset loop held AZI 20 mV below VTH and the 1 pe
+       crossing was missed (cell bench).
+     - The loop's LVT pair left its tail at 0.49 V, below the output it
+       must pull up.
+     - A standard-Vt pair keeps the tail at 1.05 V. Without mismatch AZI
+       rests within 0.1 mV of VTH at every corner.
+   * - TRIG fired as soon as LE armed the latch, 19 ns after the charge at
+       ff_hot and 32 ns at tt (cell bench, three stages).
+     - The decision stage's standard-Vt mirror (W 0.5 um, L 0.5 um, 5 uA a
+       side) stood above the drains that its pair could reach, so od stayed
+       near 0.74 V and the comparator rested in its crossed state.
+     - An LVT mirror.
+   * - TRIG pulses of 60 ns at 10 pe at tt, and runts of 15 ns at 1 pe at
+       ff_hot, where x_n fell only to 0.58 V (walk probe, both from the
+       LE-edge arm).
+     - The arm came from a window of three inverter delays after LE's
+       edge: one inverter too many kept it open while LE was high, and at
+       ff_hot the corrected window (0.2 ns) left the arm half taken.
+     - LE arms while it is high, unless this LE pulse has already
+       triggered (a consumed node, cleared while LE is low). TRIG lasts 25
+       to 61 ns over the corners on the cell bench, 38 ns at tt.
+   * - At ss_cold, with the bias from bias_gen (1.9 uA), TRIG fired as LE
+       armed on the 10 pe pulse, about 35 ns early (cell bench).
+     - LE comes 11 ns after a 10 pe charge, before the comparator has left
+       its balanced rest state.
+     - The arm reaches the set gate through a blanking delay of 7 to
+       15 ns over the corners (cell bench). The comparator leaves its rest
+       state 7 to 10 ns after the charge.
+   * - Bias start-up read 3.10 us at tt, against 0.80 us for every other
+       output (startup bench, schematic, adb5df3).
+     - The blanking delay was first a 2.5 uA sink on the NMOS bias line.
+       LE pulses during start-up switched it and kicked IB_ZC by up to 5 %.
+     - The blanking is an RC (RK and CK) with a PMOS reset, and the
+       timeout source is a third of its area: 0.69 us at tt (b008c95).
+   * - The leading-edge walk rose from 7.80 to 8.21 ns at tt with a CR of
+       0.25 pF on FAST (walk probe).
+     - The CR loads FAST, whose bandwidth sets the leading edge.
+     - A CR of 0.14 pF with 70 kohm: 8.16 ns in the probe, and 8.03 ns at
+       tt in the walk bench (b008c95), against 7.95 ns before the mode.

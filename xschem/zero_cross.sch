@@ -580,7 +580,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 4450 -150 0 0 {name=MKP L=0.15 W=1 nf=1 mult=1 mo
 T {resets at once} 4490 -145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4450 40 0 0 {name=MKN1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 4470 180 0 0 {name=RK W=0.35 L=180 model=res_high_po spiceprefix=X mult=1}
-T {about 170 kohm with CK: the trip of MQ1 9 to 14 ns after the arm, no bias line kicked} 4490 185 0 0 0.2 0.2 {}
+T {about 170 kohm with CK: MQ1 trips 7 to 15 ns after the arm, no bias line kicked} 4490 185 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 4470 -180 0 1 {name=l143 lab=VDD}
 C {devices/lab_pin.sym} 4470 -150 0 1 {name=l144 lab=VDD}
 C {devices/lab_pin.sym} 4470 40 0 1 {name=l145 lab=VSS}
