@@ -40,9 +40,12 @@ foreach level 0 1
 end
 
 * Take the noise at the comparator's input, the differentiated node D
-* against AZI, with TMODE high and the channel at rest.
+* against AZI, with TMODE high and the channel at rest. The noise analysis
+* runs only with every vector saved. Its spectrum is the plot before the
+* integrated one, whatever their numbers after the transients.
+save all
 noise v(xfix.xchan.xzc.d, xfix.xchan.zc_az) vfire dec 20 1k 2g
-setplot noise1
+setplot previous
 wrdata trigger_noise.txt onoise_spectrum
 .endc
 .end

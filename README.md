@@ -110,6 +110,12 @@ and passive ranges, outside CI (results in `doc/crossings.rst`):
 
     make crossings
 
+Run the threshold search and bisection with the peak-timed trigger (TMODE
+high) over eight mismatch samples at tt, outside CI (results in
+`build/threshold-tmode`):
+
+    make threshold-tmode
+
 Run the datasheet's further figures, outside CI, then make its plots from
 that run and the last `signoff run` of the channel (gnuplot is installed
 from Debian's packages if it is missing):
