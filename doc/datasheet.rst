@@ -68,6 +68,10 @@ The analog channel is the SPICE subcircuit ``channel``.
      - digital in
      - CMOS
      - fine threshold code, from the search logic
+   * - TMODE
+     - digital in
+     - CMOS
+     - 0 leading-edge trigger, 1 peak-timed trigger
    * - SLOW
      - analog out
      - baseline 0.4 to 0.6 V
@@ -75,7 +79,8 @@ The analog channel is the SPICE subcircuit ``channel``.
    * - TRIG
      - digital out
      - CMOS
-     - high while FAST lies above the threshold, for up to 20 fF
+     - for up to 20 fF; with TMODE low, high while FAST lies above the
+       threshold, with TMODE high a pulse after FAST's peak
 
 The search logic is the SystemVerilog module ``thr_search``, synthesised on
 sky130_fd_sc_hd.
@@ -166,6 +171,100 @@ of 0.02 pe was not traced further.
 
 Keep the injected charge clean of other hits during the search. A dark count
 of 1 pe during a trial keeps a bit that should have been cleared.
+
+Peak-timed trigger
+~~~~~~~~~~~~~~~~~~
+
+With TMODE low, TRIG is the discriminator's output, and its edge comes later
+for small charges than for large ones. With TMODE high, TRIG rises at a fixed
+point of FAST's shape instead, where FAST falls after its peak. A CR
+differentiates FAST into a node that rests at VTH, and a comparator fires as
+that node falls through its rest level, about 10 ns after FAST's peak at tt
+and 12 ns at ss_cold. The discriminator's output arms the trigger, so the
+threshold is the one that the fine code sets, and you trim it with the same
+search in either mode. TRIG is then a pulse of 38 ns at tt (25 to 61 ns
+over the corners), which rises some 40 ns after the charge.
+
+The comparator holds itself balanced at rest through a slow loop, so its
+own offset moves neither the threshold nor the timing. The loop moves the
+comparator's reference by at most 2.5 mV a microsecond (10 nA into 4 pF),
+and it rests at VTH while TMODE is low. After TMODE rises it has only the
+comparator's offset to take up, a few millivolts, but a channel that powers
+up with TMODE high may need 0.2 ms to bring it from ground to VTH. These
+times are from that slew rate, not from a simulation. Raise TMODE after
+power-up, or wait 0.2 ms before you trim the threshold. With TMODE low the
+trigger cell draws no current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 10 10 10 10 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Conditions
+   * - time walk, 1 to 10 pe, TMODE high
+     - 0.08
+     - 0.78
+     - 0.13
+     - ns
+     - high gain, FINE 8
+   * - time walk, 1 to 10 pe, TMODE low
+     - 8.03
+     - 9.02
+     - 7.22
+     - ns
+     - high gain, FINE 8
+   * - threshold error from 0.5 pe after the search, TMODE high
+     - 0.021
+     - 0.021
+     - 0.024
+     - pe
+     - worse of trim codes 0 and 255
+   * - active power at rest, TMODE high
+     - 2.973
+     - 2.041
+     - 4.297
+     - mW
+     - trim code 128, FINE 8
+   * - active power at rest, TMODE low
+     - 2.907
+     - 2.000
+     - 4.196
+     - mW
+     - trim code 128, FINE 8
+   * - TRIG after the charge, 1 and 10 pe, TMODE high
+     - 40.6, 40.5
+     -
+     -
+     - ns
+     - high gain, FINE 8
+   * - TRIG after the charge, 1 and 10 pe, TMODE low
+     - 19.0, 11.0
+     -
+     -
+     - ns
+     - high gain, FINE 8
+   * - TRIG jitter at 1 pe, TMODE high (estimate)
+     - 1.1
+     -
+     -
+     - ns rms
+     - noise at the comparator input over its slope
+
+The walk, threshold and power figures come from ``signoff sim`` of the walk
+and threshold_tmode benches on commit b008c95, the latency and jitter from
+the trigger bench of ``datasheet/datasheet.toml`` at tt on commit 3f1e5da,
+all with the extracted core and the other cells from their schematics.
+Power at rest is the mean over the 250 ns before the first charge of a
+transient that starts at the operating point. The jitter is the rms of the
+``.noise`` spectrum at the comparator's input (1.44 mV) over the slope of
+that node where it crosses after a 1 pe peak (1.32 mV/ns). It is an estimate, because ngspice's devices are
+silent in transient, and it falls in proportion to the charge. The peak-timed
+trigger trades jitter at 1 pe for walk, since FAST falls about three times
+more slowly than it rises.
 
 Power pulsing
 ~~~~~~~~~~~~~
@@ -423,8 +522,9 @@ to sample.
 Known limits
 ------------
 
-Time walk from 1 to 10 pe at high gain is 7.95 ns at tt (7.38 to 8.93 ns
-over the corners), above the specification's stretch goal of 6 ns. Three
+With TMODE low, time walk from 1 to 10 pe at high gain is 8.03 ns at tt
+(7.22 to 9.02 ns over the corners), above the specification's stretch goal
+of 6 ns, which the peak-timed trigger (TMODE high) meets. Three
 attempts on the preamplifier before layout and three on the fast shaper and
 the discriminator after it are recorded with the design failures. What is
 left is set mostly by the edge of PA, which the fast shaper can only

@@ -365,7 +365,7 @@ T {0.14 pF, bottom plate on FAST} 180 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 260 190 0 0 {name=l27 lab=FAST}
 C {sky130_fd_pr/res_high_po.sym} 360 160 0 0 {name=RCR W=0.35 L=75 model=res_high_po spiceprefix=X mult=1}
 T {about 70 kohm, 11 ns with CCR and the pair:} 380 165 0 0 0.2 0.2 {}
-T {D falls through VTH 9 ns after the FAST peak} 380 190 0 0 0.2 0.2 {}
+T {D falls through VTH about 10 ns after the FAST peak} 380 190 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 360 190 0 0 {name=l28 lab=VTH}
 C {devices/lab_pin.sym} 340 160 0 0 {name=l29 lab=VSS}
 C {devices/lab_wire.sym} 440 100 0 0 {name=l30 sig_type=std_logic lab=d}
