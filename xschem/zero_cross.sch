@@ -430,7 +430,7 @@ C {devices/lab_pin.sym} 1860 310 0 0 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 1840 280 0 0 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1960 180 0 1 {name=l60 lab=o4a}
 C {devices/lab_pin.sym} 1960 200 0 1 {name=l61 lab=o4b}
-T {D falls through AZI: o4a rises over o4b} 1700 430 0 0 0.2 0.2 {}
+T {D falls through AZI: o4a falls below o4b} 1700 430 0 0 0.2 0.2 {}
 T {decision} 2200 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2270 -100 0 0 {name=MTD L=1 W=2.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {tail 6 uA} 2310 -95 0 0 0.2 0.2 {}
