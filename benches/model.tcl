@@ -42,7 +42,8 @@ simulate preamp "Preamplifier step on the SiPM bench model
 .param high=1 npe=$charge
 
 vsupply vdd 0 {vdd}
-xbias vdd 0 vdd ib_pa ib_buf ib_slow ib_fast ib_disc ib_dac bias_gen
+xbias vdd 0 vdd ib_pa ib_buf ib_slow ib_fast ib_disc ib_dac ib_zc bias_gen
+vspare_zc ib_zc 0 0
 ${trim_bits}xstring vdd 0 t7 t6 t5 t4 t3 t2 t1 t0 tap trim_string
 xbuffer vdd 0 tap buf buf ib_buf trim_buffer
 xfilter buf ref 0 trim_filter
@@ -94,7 +95,8 @@ simulate shaper "Slow-shaper transfer
 .param high=1 rest=[dict get $high baseline]
 
 vsupply vdd 0 {vdd}
-xbias vdd 0 vdd ib_pa ib_buf ib_slow ib_fast ib_disc ib_dac bias_gen
+xbias vdd 0 vdd ib_pa ib_buf ib_slow ib_fast ib_disc ib_dac ib_zc bias_gen
+vspare_zc ib_zc 0 0
 egain gain_source 0 vdd 0 {high}
 rgain gain_source gain 1k
 vvth vth_source 0 0.5

@@ -5,12 +5,13 @@ Trim DAC transfer
 * returned to ground
 vdd vdd 0 {vdd}
 vpp pp_en 0 {vdd}
-xbias vdd 0 pp_en spare_pa ib spare_slow spare_fast spare_disc spare_dac bias_gen
+xbias vdd 0 pp_en spare_pa ib spare_slow spare_fast spare_disc spare_dac spare_zc bias_gen
 vspare_pa spare_pa 0 0
 vspare_slow spare_slow 0 0
 vspare_fast spare_fast 0 0
 vspare_disc spare_disc 0 0
 vspare_dac spare_dac 0 0
+vspare_zc spare_zc 0 0
 
 * trim code
 vt7 trim7 0 0
