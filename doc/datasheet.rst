@@ -68,10 +68,6 @@ The analog channel is the SPICE subcircuit ``channel``.
      - digital in
      - CMOS
      - fine threshold code, from the search logic
-   * - TMODE
-     - digital in
-     - CMOS
-     - 0 leading-edge trigger, 1 peak-timed trigger
    * - SLOW
      - analog out
      - baseline 0.4 to 0.6 V
@@ -79,8 +75,26 @@ The analog channel is the SPICE subcircuit ``channel``.
    * - TRIG
      - digital out
      - CMOS
-     - for up to 20 fF; with TMODE low, high while FAST lies above the
-       threshold, with TMODE high a pulse after FAST's peak
+     - the trigger, for up to 20 fF: high while FAST lies above the
+       threshold (TMODE low), or a pulse of about 40 ns after FAST's peak
+       (TMODE high)
+   * - TMODE
+     - digital in
+     - CMOS
+     - 0 leading-edge trigger (default), 1 peak-timed trigger
+   * - PEAK1, PEAK0
+     - digital in
+     - CMOS
+     - slow peaking time: 00 50 ns, 01 100 ns (default), 10 150 ns,
+       11 200 ns
+   * - CAL_EN
+     - digital in
+     - CMOS
+     - 1 connects the injection capacitor to IN
+   * - CAL_IN
+     - analog in
+     - any level from VSS to VDD, low impedance
+     - injection step; a fall of 44 mV injects about 1 pe
 
 The search logic is the SystemVerilog module ``thr_search``, synthesised on
 sky130_fd_sc_hd.

@@ -191,3 +191,161 @@ Review of the first channel
        left.
      - The stretch row ``time_walk`` (printed, gates nothing) and the
        design failures record.
+
+Review of the modes
+-------------------
+
+The plan of the three modes was reviewed against the built channel's
+schematics and records, with hand calculations on the recorded time
+constants. The numbers below continue this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - A CR-differentiated FAST crosses VTH 8.6 to 11.1 ns after FAST's
+       peak, when a 0.5 pe trial near the threshold has already taken LE
+       low. A trigger gated by LE's level had a threshold of VT over 0.58
+       to 0.78 of the peak and steps of 0.072 to 0.097 pe.
+     - serious
+     - LE's rising edge arms a latch in zero_cross, the crossing sets TRIG
+       and a timeout clears it, so that TRIG's threshold is LE's.
+     - The project's row ``tmode_threshold`` (threshold bench in TMODE at
+       every corner), and the logic bench's peak-timed cases (TRIG 45 and
+       60 ns after CAL).
+   * - 18
+     - The crossing's slope is FAST's falling slope, 1.7 to 1.9 mV/ns at
+       1 pe, so 4 mV of offset and the comparator's overdrive spread gave
+       3.4 to 4.7 ns of walk, and a 100 to 230 uA comparator put active
+       power at 3.14 to 3.37 mW.
+     - serious
+     - No built-in offset, large input devices, a walk target of 3 ns, and
+       the comparator's current found outside the fast shaper.
+     - The project's rows ``tmode_walk`` (every corner) and
+       ``tmode_power`` (tt).
+   * - 19
+     - With the pole-zero zero at Rf Cf, longer pole-zero poles raise its
+       DC gain from PA to 0.33 and 0.44, so at 200 ns SLOW's baseline
+       spans 0.43 to 0.74 V.
+     - serious
+     - 150 and 200 ns lengthen the Sallen-Key poles alone, and only 50 ns
+       shortens the pole-zero pole.
+     - SLOW's baseline at trim codes 0 and 255 in every PEAK setting,
+       printed by the peaking bench.
+   * - 20
+     - MIM density spreads from 1.778 to 2.231 fF/um2 over the corners and
+       a sharp CAL_IN edge peaks FAST higher than the SiPM's release, so a
+       search on injected charge could miss by 0.21 pe at ss_cold.
+     - serious
+     - The specification's search stays on SiPM charge. The injector has a
+       7 kohm series resistor for a SiPM-like edge and serves relative
+       checks, and its charge per volt is given at every corner.
+     - The injector bench's charge per volt and injected-to-SiPM ratio at
+       every corner (reported).
+   * - 21
+     - With CI held at VSS, closing the series switch draws 1 pF times IN's
+       level (2.9 to 16.5 pe), and an overlap of both switches shorts IN to
+       VSS.
+     - serious
+     - While disabled, CI sits at the trim buffer's output, and the two
+       switches break before they make.
+     - The project's rows ``cal_enable_step`` and ``cal_no_trigger`` at
+       trim codes 0 and 255, every corner, and the planted fault that
+       holds CI at VSS.
+   * - 22
+     - Every mode repeating every row would take CI to about 106 minutes.
+     - minor
+     - Each mode repeats only the rows it moves, on short benches. Longer
+       records (low-gain INL in every PEAK setting, the TMODE search over
+       mismatch) are make targets.
+     - The CI time in the closing note of the landing.
+   * - 23
+     - A switch in series with the 50 ns setting's resistors must stay
+       under 1 % of them at nodes near 1 V, where standard-Vt gates reach
+       8 kohm at ss_cold and 1.62 V.
+     - minor
+     - Peaking switches that stay under 1 % of their resistor at every
+       corner, their capacitance counted against CB.
+     - Peaking time and gain in every PEAK setting at ss_cold.
+   * - 24
+     - The plan's block currents summed to 2.89 mW against 2.96 mW measured
+       and named no cut toward 2.7 mW.
+     - minor
+     - The block currents are measured on the settled channel, and the cut
+       is chosen from them.
+     - The power bench (every block in every mode, tt) and the
+       ``active_power`` row on the settled channel.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The active power row read 2.907 mW while IN was still about 50 mV
+       below its level, and the power-up bench read 2.963 mW settled, 28 uA
+       more.
+     - minor
+     - The 28 uA came from FINE2 to FINE0 left open in the power-up deck,
+       whose fine-DAC inverters floated near mid-rail. The deck drives FINE
+       8, and the channel bench takes active power from a second run that
+       starts at the settled operating point.
+     - ``active_power`` and ``main_function`` (channel bench), and the
+       power bench.
+   * - 26
+     - At trim code 255 and tt the search kept FINE 9, bisected at
+       0.520 pe, above the highest code below 0.5 pe.
+     - minor
+     - The bench's CAL staircase glitched at each carry and injected a
+       charge doublet that peaked FAST 4.7 % high on the fourth trial. It
+       now counts in a thermometer code.
+     - ``threshold_trimmed`` and ``threshold_trimmed_mismatch``, whose
+       search and bisection now agree, and the design failures record.
+   * - 27
+     - The slow shaper's own resistors and follower gave about two thirds
+       of the slow-path noise, and CB (0.21 pF) alone about 140 uV of kT/C
+       against 10 mV a pe.
+     - minor
+     - The reworked slow shaper, whose Sallen-Key impedances are lower.
+     - The project's row ``noise_hg_default``, at most 0.02 pe at every
+       corner.
+   * - 28
+     - The trim span kept 2 % of margin at ff, 1.62 V and 70 C, and the
+       switch tree's part was never isolated.
+     - minor
+     - The tree takes no part (the tap equals its string node within
+       0.1 uV). The loss came from end resistors narrower than the units.
+       They are now of the units' width, and the span fraction is 0.2945.
+     - ``trim_span`` at every corner, and the crossings record at ff,
+       1.62 V and 70 C.
+   * - 29
+     - The OTA schematic called its tail reference 1/50 of the tail, the
+       README named two runs for its figures, the wire-load capacitors
+       were plain capacitors, 664 lines of block benches ran nowhere, and
+       the schematics connected every pin by label.
+     - minor
+     - The comment reads 1/70, the README names one run, the wire loads are
+       parasitic capacitor symbols, the block benches are gone, and new
+       and reworked schematics draw their wires.
+     - Reading the files.
+   * - 30
+     - ``make channel`` ran for about 9 minutes and printed only its two
+       figures.
+     - minor
+     - It says how long it takes, prints the found code, each charge's
+       trigger delay and slow peak, and draws a picture of the run beside
+       its log.
+     - Running ``make channel``.
