@@ -116,6 +116,51 @@ proc measure::mean_between {times values from to} {
     return [expr {$area / ($last_time - $first_time)}]
 }
 
+# Peaking time: the largest excursion above the baseline after the charge
+# at $pulse_time, and its delay from the charge, refined by a parabola
+# through the highest sample and its two neighbours. A maximum on the first
+# or last sample after the charge is no peak, and fails.
+proc measure::peaking_time {times values baseline pulse_time} {
+    numbers peaking_time $times 3
+    numbers peaking_time $values 3
+    numbers peaking_time [list $baseline $pulse_time]
+    same_length peaking_time $times $values
+    set best {}
+    set index 0
+    foreach time $times value $values {
+        if {$time > $pulse_time && ($best eq "" || $value > [lindex $values $best])} {
+            set best $index
+        }
+        incr index
+    }
+    if {$best eq ""} {
+        error "peaking_time: no sample after the charge at $pulse_time"
+    }
+    if {[lindex $values $best] <= $baseline} {
+        error "peaking_time: no pulse above the baseline"
+    }
+    if {$best == [llength $times] - 1 || [lindex $times [expr {$best - 1}]] <= $pulse_time} {
+        error "peaking_time: the largest value lies at the edge of the record"
+    }
+    lassign [lrange $times [expr {$best - 1}] [expr {$best + 1}]] t0 t1 t2
+    lassign [lrange $values [expr {$best - 1}] [expr {$best + 1}]] v0 v1 v2
+    set height [expr {$v1 - $baseline}]
+
+    # vertex of the parabola through the three samples
+    set slope_left [expr {($v1 - $v0) / ($t1 - $t0)}]
+    set slope_right [expr {($v2 - $v1) / ($t2 - $t1)}]
+    set curvature [expr {($slope_right - $slope_left) / ($t2 - $t0)}]
+    set time $t1
+    if {$curvature < 0} {
+        set vertex [expr {0.5 * ($t0 + $t1) - $slope_left / (2.0 * $curvature)}]
+        if {$vertex > $t0 && $vertex < $t2} {
+            set time $vertex
+            set height [expr {$v1 + $slope_left * ($time - $t1) + $curvature * ($time - $t0) * ($time - $t1) - $baseline}]
+        }
+    }
+    return [list $height [expr {$time - $pulse_time}]]
+}
+
 # Conversion gain: peak over charge, in the peak's unit a photoelectron.
 proc measure::gain {peak charge_pe} {
     numbers gain [list $peak $charge_pe]

@@ -88,6 +88,43 @@ test peak-lengths {unequal lists fail} -body {
     measure::peak {0 1 2} {0 1}
 } -returnCodes error -result {peak: lists of unequal length}
 
+# a coarse grid whose samples miss the true peak
+set coarse {}
+for {set i 0} {$i < 200} {incr i} {
+    lappend coarse [expr {$i * 3.1e-9}]
+}
+
+test peaking_time-crrc {delay of the peak from the charge, between samples} -body {
+    lassign [measure::peaking_time $coarse [crrc $coarse 0.010 50e-9 100.3e-9 0.5] 0.5 100.3e-9] height delay
+    list [near $height 0.010 1e-6] [near $delay 50e-9 0.1e-9]
+} -result {1 1}
+
+test peaking_time-double {twice the time constant gives twice the delay} -body {
+    lassign [measure::peaking_time $coarse [crrc $coarse 0.010 100e-9 100.3e-9 0.5] 0.5 100.3e-9] height delay
+    near $delay 100e-9 0.2e-9
+} -result 1
+
+test peaking_time-charge {the delay counts from the charge, not from the record} -body {
+    lassign [measure::peaking_time $coarse [crrc $coarse 0.010 50e-9 200.3e-9 0.5] 0.5 200.3e-9] height delay
+    near $delay 50e-9 0.1e-9
+} -result 1
+
+test peaking_time-inverted {a pulse below the baseline fails} -body {
+    measure::peaking_time $coarse [crrc $coarse -0.010 50e-9 100.3e-9 0.5] 0.5 100.3e-9
+} -returnCodes error -match glob -result {*no pulse above the baseline}
+
+test peaking_time-edge {a record that ends while rising fails} -body {
+    measure::peaking_time [lrange $coarse 0 40] [lrange [crrc $coarse 0.010 50e-9 100.3e-9 0.5] 0 40] 0.5 100.3e-9
+} -returnCodes error -match glob -result {*edge of the record}
+
+test peaking_time-late {a charge after the record fails} -body {
+    measure::peaking_time $coarse [crrc $coarse 0.010 50e-9 100.3e-9 0.5] 0.5 1e-6
+} -returnCodes error -match glob -result {*no sample after the charge*}
+
+test peaking_time-garbled {a word fails} -body {
+    measure::peaking_time {0 1 2 3} {0 1 high 0} 0 0.5
+} -returnCodes error -match glob -result {*not a number*}
+
 test mean_between-window {mean over a window} -body {
     measure::mean_between {0 1 2 3 4} {1 1 3 5 9} 1 3
 } -result 3.0
