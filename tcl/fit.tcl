@@ -155,16 +155,21 @@ proc fit::compression {charge1 step1 charge2 step2} {
 # Fit H(s) = G (tp/tz) (1 + s tz) / ((1 + s tp) (1 + s t0/Q + s^2 t0^2)) to a
 # measured transfer, as a dict of gain (G, high-frequency gain of the
 # pole-zero stage times the low-pass gain), tau_zero, tau_pole, tau_shape
-# and q_shape. The fit is linear in the coefficients of numerator and
-# denominator (Levy), reweighted by the last denominator (Sanathanan and
-# Koerner) for a few rounds. Of three real poles, the slowest is taken as
-# the pole-zero pole. Any split gives the same transfer, since the gain
-# follows the choice.
-proc fit::shaper {frequencies reals imags {from 0} {to Inf}} {
+# and q_shape. With poles 4, a real output pole (1 + s tau_out) joins the
+# denominator and the dict holds tau_out too. The fit is linear in the
+# coefficients of numerator and denominator (Levy), reweighted by the last
+# denominator (Sanathanan and Koerner) for a few rounds. The slowest real
+# pole is taken as the pole-zero pole. Of the others, a complex pair or the
+# two slower real poles form the low pass, and a fourth pole is the output
+# pole. Any split gives the same transfer, since the gain follows the choice.
+proc fit::shaper {frequencies reals imags {from 0} {to Inf} {poles 3}} {
     measure::numbers shaper $frequencies 6
     measure::numbers shaper $reals 6
     measure::numbers shaper $imags 6
     measure::same_length shaper $frequencies $reals $imags
+    if {$poles ni {3 4}} {
+        error "shaper: poles must be 3 or 4, got '$poles'"
+    }
     set unit 100e-9
 
     # points in the band, as {x a b}
@@ -176,88 +181,153 @@ proc fit::shaper {frequencies reals imags {from 0} {to Inf}} {
         }
         lappend points [list [expr {2 * acos(-1) * $frequency * $unit}] $a $b]
     }
-    if {[llength $points] < 6} {
-        error "shaper: fewer than 6 points between $from and $to Hz"
+    if {[llength $points] < 2 * $poles} {
+        error "shaper: fewer than [expr {2 * $poles}] points between $from and $to Hz"
     }
 
-    set denominator {1.0 0.0 0.0 0.0}
+    # Unknowns n0 n1 d1 .. dk of (n0 + n1 s) = H (1 + d1 s + ... + dk s^k),
+    # split into real and imaginary rows, with s = jx.
+    set denominator [lrepeat [expr {$poles + 1}] 0.0]
+    lset denominator 0 1.0
     for {set round 0} {$round < 6} {incr round} {
         set rows {}
         set rights {}
         foreach point $points {
             lassign $point x a b
             set weight [expr {1.0 / [magnitude $denominator $x]}]
-            lappend rows [list $weight 0.0 [expr {$weight * $b * $x}] \
-                [expr {$weight * $a * $x * $x}] [expr {-$weight * $b * $x * $x * $x}]]
-            lappend rights [expr {$weight * $a}]
-            lappend rows [list 0.0 [expr {$weight * $x}] [expr {-$weight * $a * $x}] \
-                [expr {$weight * $b * $x * $x}] [expr {$weight * $a * $x * $x * $x}]]
-            lappend rights [expr {$weight * $b}]
+            set real_row [list $weight 0.0]
+            set imag_row [list 0.0 [expr {$weight * $x}]]
+            for {set k 1} {$k <= $poles} {incr k} {
+                # H (j x)^k, with (j)^k cycling through j, -1, -j, 1
+                set power [expr {pow($x, $k)}]
+                switch [expr {$k % 4}] {
+                    1 {set re [expr {-$b * $power}]; set im [expr {$a * $power}]}
+                    2 {set re [expr {-$a * $power}]; set im [expr {-$b * $power}]}
+                    3 {set re [expr {$b * $power}]; set im [expr {-$a * $power}]}
+                    0 {set re [expr {$a * $power}]; set im [expr {$b * $power}]}
+                }
+                lappend real_row [expr {-$weight * $re}]
+                lappend imag_row [expr {-$weight * $im}]
+            }
+            lappend rows $real_row $imag_row
+            lappend rights [expr {$weight * $a}] [expr {$weight * $b}]
         }
-        lassign [least_squares $rows $rights] n0 n1 d1 d2 d3
-        set denominator [list 1.0 $d1 $d2 $d3]
+        set solution [least_squares $rows $rights]
+        lassign $solution n0 n1
+        set denominator [concat 1.0 [lrange $solution 2 end]]
     }
     if {$n0 <= 0 || $n1 <= 0} {
         error "shaper: the fitted numerator is not a positive pole-zero"
     }
-    if {$d1 <= 0 || $d2 <= 0 || $d3 <= 0} {
-        error "shaper: the fitted poles are not all stable"
-    }
 
-    # split the denominator into the pole-zero pole and the shaper's pair
-    set real_root [cubic_real_root $d1 $d2 $d3]
-    set c1 [expr {$d2 + $d3 * $real_root}]
-    set c0 [expr {$d1 + $real_root * $c1}]
-    if {$c0 <= 0 || $c1 <= 0} {
-        error "shaper: the fitted poles are not all stable"
+    # poles as time constants: real ones and complex pairs
+    set reals_found {}
+    set pairs {}
+    foreach root [polynomial_roots $denominator] {
+        lassign $root re im
+        if {$re >= 0} {
+            error "shaper: the fitted poles are not all stable"
+        }
+        if {abs($im) <= 1e-6 * hypot($re, $im)} {
+            lappend reals_found [expr {-1.0 / $re}]
+        } elseif {$im > 0} {
+            lappend pairs [list $re $im]
+        }
     }
-    set discriminant [expr {$c1 * $c1 - 4.0 * $d3 * $c0}]
-    set tau_real [expr {-1.0 / $real_root}]
-    if {$discriminant < 0} {
-        set tau_pole $tau_real
-        set tau_shape [expr {sqrt($d3 / $c0)}]
-        set q_shape [expr {sqrt($d3 * $c0) / $c1}]
+    if {[llength $reals_found] == 0} {
+        error "shaper: no real pole for the pole-zero network"
+    }
+    set reals_found [lsort -real -decreasing $reals_found]
+    set tau_pole [lindex $reals_found 0]
+    set rest [lrange $reals_found 1 end]
+    set tau_out 0.0
+    if {[llength $pairs] == 1} {
+        lassign [lindex $pairs 0] re im
+        set modulus [expr {hypot($re, $im)}]
+        set tau_shape [expr {1.0 / $modulus}]
+        set q_shape [expr {$modulus / (-2.0 * $re)}]
+        if {[llength $rest] == 1} {
+            set tau_out [lindex $rest 0]
+        }
     } else {
-        set root [expr {sqrt($discriminant)}]
-        set others [list [expr {2.0 * $d3 / ($c1 + $root)}] [expr {2.0 * $d3 / ($c1 - $root)}]]
-        lassign [lsort -real [concat $tau_real $others]] first second tau_pole
+        lassign $rest first second tau_out
+        if {$tau_out eq ""} {
+            set tau_out 0.0
+        }
         set tau_shape [expr {sqrt($first * $second)}]
         set q_shape [expr {$tau_shape / ($first + $second)}]
     }
     set tau_zero [expr {$n1 / $n0}]
-    return [dict create gain [expr {$n0 * $tau_zero / $tau_pole}] \
+    set result [dict create gain [expr {$n0 * $tau_zero / $tau_pole}] \
         tau_zero [expr {$tau_zero * $unit}] tau_pole [expr {$tau_pole * $unit}] \
         tau_shape [expr {$tau_shape * $unit}] q_shape $q_shape]
+    if {$poles == 4} {
+        dict set result tau_out [expr {$tau_out * $unit}]
+    }
+    return $result
 }
 
-# |1 + d1 s + d2 s^2 + d3 s^3| at s = jx
+# |1 + d1 s + d2 s^2 + ...| at s = jx
 proc fit::magnitude {coefficients x} {
-    lassign $coefficients d0 d1 d2 d3
-    set re [expr {$d0 - $d2 * $x * $x}]
-    set im [expr {$d1 * $x - $d3 * $x * $x * $x}]
+    set re 0.0
+    set im 0.0
+    set power 1.0
+    set k 0
+    foreach coefficient $coefficients {
+        switch [expr {$k % 4}] {
+            0 {set re [expr {$re + $coefficient * $power}]}
+            1 {set im [expr {$im + $coefficient * $power}]}
+            2 {set re [expr {$re - $coefficient * $power}]}
+            3 {set im [expr {$im - $coefficient * $power}]}
+        }
+        set power [expr {$power * $x}]
+        incr k
+    }
     return [expr {hypot($re, $im)}]
 }
 
-# The negative real root of 1 + d1 s + d2 s^2 + d3 s^3 with positive
-# coefficients, by bisection.
-proc fit::cubic_real_root {d1 d2 d3} {
-    set low -1.0
-    while {1 + $d1 * $low + $d2 * $low * $low + $d3 * $low * $low * $low > 0} {
-        set low [expr {2.0 * $low}]
-        if {$low < -1e12} {
-            error "shaper: no real pole"
-        }
+# Roots of c0 + c1 s + ... + cn s^n as {re im} pairs, by the Durand-Kerner
+# iteration on the monic polynomial.
+proc fit::polynomial_roots {coefficients} {
+    set degree [expr {[llength $coefficients] - 1}]
+    set lead [lindex $coefficients end]
+    if {$degree < 1 || $lead == 0} {
+        error "polynomial_roots: the leading coefficient is zero"
     }
-    set high 0.0
-    for {set step 0} {$step < 200} {incr step} {
-        set middle [expr {0.5 * ($low + $high)}]
-        if {1 + $d1 * $middle + $d2 * $middle * $middle + $d3 * $middle * $middle * $middle > 0} {
-            set high $middle
-        } else {
-            set low $middle
-        }
+    set monic {}
+    foreach coefficient $coefficients {
+        lappend monic [expr {double($coefficient) / $lead}]
     }
-    return [expr {0.5 * ($low + $high)}]
+    # start on a circle of the roots' size, off the real axis
+    set radius [expr {1.0 + [tcl::mathfunc::max {*}[lmap c [lrange $monic 0 end-1] {expr {abs($c)}}]]}]
+    set roots {}
+    for {set k 0} {$k < $degree} {incr k} {
+        set angle [expr {2 * acos(-1) * $k / $degree + 0.4}]
+        lappend roots [list [expr {$radius * cos($angle)}] [expr {$radius * sin($angle)}]]
+    }
+    for {set step 0} {$step < 500} {incr step} {
+        set moved 0.0
+        set next {}
+        for {set k 0} {$k < $degree} {incr k} {
+            set z [lindex $roots $k]
+            # value of the monic polynomial at z, by Horner
+            set value {1.0 0.0}
+            for {set j [expr {$degree - 1}]} {$j >= 0} {incr j -1} {
+                set value [measure::complex_add [measure::complex_multiply $value $z] [list [lindex $monic $j] 0.0]]
+            }
+            set product {1.0 0.0}
+            for {set j 0} {$j < $degree} {incr j} {
+                if {$j == $k} continue
+                set product [measure::complex_multiply $product [measure::complex_subtract $z [lindex $roots $j]]]
+            }
+            set change [measure::complex_divide $value $product]
+            lappend next [measure::complex_subtract $z $change]
+            set moved [expr {max($moved, hypot([lindex $change 0], [lindex $change 1]))}]
+        }
+        set roots $next
+        if {$moved < 1e-13 * $radius} break
+    }
+    return $roots
 }
 
 # Least-squares solution of rows x = rights, through the normal equations.

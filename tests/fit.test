@@ -31,8 +31,8 @@ proc preamp_pulse {step tau_decay tau1 tau2 delay baseline {stop 800e-9} {dt 0.2
 }
 
 # Transfer of the model's shaper at the given frequencies, as real and
-# imaginary parts.
-proc shaper_transfer {frequencies gain tau_zero tau_pole tau_shape q_shape} {
+# imaginary parts, with an optional output pole.
+proc shaper_transfer {frequencies gain tau_zero tau_pole tau_shape q_shape {tau_out 0}} {
     set reals {}
     set imags {}
     foreach frequency $frequencies {
@@ -41,7 +41,9 @@ proc shaper_transfer {frequencies gain tau_zero tau_pole tau_shape q_shape} {
         set numerator [list $scale [expr {$scale * $w * $tau_zero}]]
         set pole [list 1.0 [expr {$w * $tau_pole}]]
         set pair [list [expr {1.0 - $w * $w * $tau_shape * $tau_shape}] [expr {$w * $tau_shape / $q_shape}]]
-        set value [measure::complex_divide $numerator [measure::complex_multiply $pole $pair]]
+        set output [list 1.0 [expr {$w * $tau_out}]]
+        set value [measure::complex_divide $numerator \
+            [measure::complex_multiply [measure::complex_multiply $pole $pair] $output]]
         lappend reals [lindex $value 0]
         lappend imags [lindex $value 1]
     }
@@ -194,5 +196,63 @@ test shaper-unequal {columns of unequal length fail} -body {
     lassign [shaper_transfer $frequencies 0.8 200e-9 45e-9 30e-9 0.6] reals imags
     fit::shaper $frequencies [lrange $reals 1 end] $imags 3e4 2e7
 } -returnCodes error -match glob -result {*unequal length*}
+
+test shaper-output-pole {a fourth, real output pole comes back with the rest} -body {
+    set frequencies [decades 1e4 1e8 20]
+    lassign [shaper_transfer $frequencies 0.5 200e-9 85e-9 15e-9 0.9 12e-9] reals imags
+    set result [fit::shaper $frequencies $reals $imags 3e4 2e7 4]
+    list [near [dict get $result gain] 0.5 0.002] \
+        [near [dict get $result tau_zero] 200e-9 0.002] \
+        [near [dict get $result tau_pole] 85e-9 0.002] \
+        [near [dict get $result tau_shape] 15e-9 0.005] \
+        [near [dict get $result q_shape] 0.9 0.005] \
+        [near [dict get $result tau_out] 12e-9 0.005]
+} -result {1 1 1 1 1 1}
+
+test shaper-output-slow {an output pole slower than the pair is still the output pole} -body {
+    set frequencies [decades 1e4 1e8 20]
+    lassign [shaper_transfer $frequencies 0.5 200e-9 85e-9 10e-9 0.9 30e-9] reals imags
+    set result [fit::shaper $frequencies $reals $imags 3e4 2e7 4]
+    list [near [dict get $result tau_pole] 85e-9 0.002] \
+        [near [dict get $result tau_shape] 10e-9 0.005] \
+        [near [dict get $result tau_out] 30e-9 0.005]
+} -result {1 1 1}
+
+test shaper-four-real {with four real poles the two middle ones form the low pass} -body {
+    set frequencies [decades 1e4 1e8 20]
+    # a low pass of 40 and 25 ns real poles has tau 31.6 ns and Q 0.487
+    set tau [expr {sqrt(40e-9 * 25e-9)}]
+    set q [expr {$tau / 65e-9}]
+    lassign [shaper_transfer $frequencies 0.7 200e-9 120e-9 $tau $q 8e-9] reals imags
+    set result [fit::shaper $frequencies $reals $imags 3e4 2e7 4]
+    list [near [dict get $result tau_pole] 120e-9 0.002] \
+        [near [dict get $result tau_shape] $tau 0.005] \
+        [near [dict get $result q_shape] $q 0.005] \
+        [near [dict get $result tau_out] 8e-9 0.01]
+} -result {1 1 1 1}
+
+test shaper-poles {a pole count other than 3 or 4 fails} -body {
+    set frequencies [decades 1e4 1e8 20]
+    lassign [shaper_transfer $frequencies 0.8 200e-9 45e-9 30e-9 0.6] reals imags
+    fit::shaper $frequencies $reals $imags 3e4 2e7 5
+} -returnCodes error -match glob -result {*poles must be 3 or 4*}
+
+puts "fit: polynomial roots"
+
+test roots-real {three real roots come back} -body {
+    # (1 + s)(1 + s/2)(1 + s/3) = 1 + 11/6 s + s^2 + 1/6 s^3
+    set roots [lsort -real -index 0 [fit::polynomial_roots [list 1.0 [expr {11.0 / 6}] 1.0 [expr {1.0 / 6}]]]]
+    lmap root $roots {expr {round(1e6 * [lindex $root 0]) / 1e6}}
+} -result {-3.0 -2.0 -1.0}
+
+test roots-complex {a complex pair comes back with its sign} -body {
+    # s^2 + 2 s + 5 has roots -1 +- 2j
+    set roots [lsort -real -index 1 [fit::polynomial_roots {5.0 2.0 1.0}]]
+    lmap root $roots {list [expr {round(1e6 * [lindex $root 0]) / 1e6}] [expr {round(1e6 * [lindex $root 1]) / 1e6}]}
+} -result {{-1.0 -2.0} {-1.0 2.0}}
+
+test roots-degenerate {a zero leading coefficient fails} -body {
+    fit::polynomial_roots {1.0 2.0 0.0}
+} -returnCodes error -match glob -result {*leading coefficient*}
 
 cleanupTests
