@@ -32,12 +32,12 @@ xhv anode 0 sipm_bias
 vfire fire 0 0
 
 * Shaper inputs on PA, as slow_shaper and fast_shaper draw them at high
-* gain: each input MIM into its resistor to the shaper reference. The
-* amplifier gates behind them are left out.
+* gain in the default PEAK setting: each input MIM into its resistor to the
+* shaper reference. The amplifier gates behind them are left out.
 vshaper vref 0 0.5
 xcslow slow_x pa sky130_fd_pr__cap_mim_m3_1 w=12 l=12.2
 xrpz slow_x pa 0 sky130_fd_pr__res_high_po w=0.35 l=663
-xrslow vref slow_x 0 sky130_fd_pr__res_high_po w=0.35 l=186
+xrslow vref slow_x 0 sky130_fd_pr__res_high_po w=0.35 l=360.31
 xcfast fast_p pa sky130_fd_pr__cap_mim_m3_1 w=14.7 l=15
 xrfast vref fast_p 0 sky130_fd_pr__res_high_po w=0.35 l=16.6
 

@@ -54,7 +54,7 @@ egain gain_source 0 vdd 0 {high}
 rgain gain_source gain 1k
 vvth vth_source 0 0.5
 rvth vth_source vth 100
-xslow vdd 0 pa vth gain slow slow ib_slow slow_shaper
+xslow vdd 0 pa vth gain 0 vdd slow_buf slow_buf slow slow ib_slow slow_shaper
 xfast vdd 0 pa vth fast_sum fast_sum fast ib_fast fast_shaper
 cslow slow 0 2p
 vfire fire 0 pwl(0 0 200n 0 200.5n {npe})
@@ -100,7 +100,7 @@ rgain gain_source gain 1k
 vvth vth_source 0 0.5
 rvth vth_source vth 100
 vpa pa 0 dc {rest} ac 1
-xslow vdd 0 pa vth gain slow slow ib_slow slow_shaper
+xslow vdd 0 pa vth gain 0 vdd slow_buf slow_buf slow slow ib_slow slow_shaper
 cslow slow 0 2p
 
 .control
@@ -118,11 +118,13 @@ wrdata shaper_low.txt v(slow)
 .endc
 .end"
 
-# The band stops below the notch near 30 MHz, which the model leaves out.
+# The shaper is fitted with four poles: the pole-zero pole, the Sallen-Key
+# pair and the follower's output pole. The band stops at 20 MHz, above
+# which the buffer and follower add poles that the model leaves out.
 lassign [table shaper_high.txt 3] frequencies reals imags
-set shaper_high [fit::shaper $frequencies $reals $imags 30e3 20e6]
+set shaper_high [fit::shaper $frequencies $reals $imags 30e3 20e6 4]
 lassign [table shaper_low.txt 3] frequencies reals imags
-set shaper_low [fit::shaper $frequencies $reals $imags 30e3 20e6]
+set shaper_low [fit::shaper $frequencies $reals $imags 30e3 20e6 4]
 lassign [table shaper_rest.txt 2] - rest
 
 # model card
@@ -141,6 +143,7 @@ set parameters [dict create \
     shaper_gain [dict get $shaper_high gain] \
     tau_shape [dict get $shaper_high tau_shape] \
     q_shape [dict get $shaper_high q_shape] \
+    tau_out [dict get $shaper_high tau_out] \
     baseline $rest]
 set card [open [file join $dir slow_path_model.spice] w]
 puts $card "* Slow-path model parameters at $env(SIGNOFF_CORNER), written by benches/model.tcl"

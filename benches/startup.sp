@@ -44,7 +44,7 @@ xhv anode VSS sipm_bias
 vvth vth_source VSS 0.5
 rvth vth_source vth 100
 efine3 fine3 VSS VDD VSS 1
-xslow VDD VSS pa_out vth gain slow_out slow_out ib_slow slow_shaper
+xslow VDD VSS pa_out vth gain VSS VDD slow_buf slow_buf slow_out slow_out ib_slow slow_shaper
 xfast VDD VSS pa_out vth fast_sum fast_sum fast_out ib_fast fast_shaper
 xdac VDD VSS vth fine3 VSS VSS VSS vt ib_dac dac_loop dac_loop fine_dac
 xdisc VDD VSS fast_out vt trig ib_disc discriminator

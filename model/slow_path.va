@@ -6,7 +6,7 @@ module slow_path(fire, pa, slow);
     input fire;
     output pa, slow;
     electrical fire, pa, slow;
-    electrical pre, rise, shaped, x, y, u;
+    electrical pre, rise, shaped, x, y, u, z;
 
     // input charge for each volt at FIRE
     parameter real charge_per_volt = 44.06f from (0:inf);
@@ -34,6 +34,7 @@ module slow_path(fire, pa, slow);
     parameter real shaper_gain = 0.87 from (0:inf);
     parameter real tau_shape = 30n from (0:inf);
     parameter real q_shape = 0.5 from (0:inf);
+    parameter real tau_out = 0 from [0:inf);
     parameter real baseline = 0.5;
 
     // internal nodes carry volts through a unit conductance
@@ -66,6 +67,9 @@ module slow_path(fire, pa, slow);
         I(u) <+ unit * V(u) - ddt(unit * tau_shape * V(y));
         I(y) <+ unit * (V(y) + V(u) / q_shape - shaper_gain * V(x)) + ddt(unit * tau_shape * V(u));
 
-        V(slow) <+ baseline + V(y);
+        // output pole: tau_out z' + z = y
+        I(z) <+ unit * (V(z) - V(y)) + ddt(unit * tau_out * V(z));
+
+        V(slow) <+ baseline + V(z);
     end
 endmodule

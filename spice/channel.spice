@@ -15,8 +15,9 @@ xfilter buf ref VSS trim_filter
 xota VDD VSS ref IN pa ib_pa preamp_ota
 xfeedback VDD VSS pa IN GAIN ls_loop ls_loop preamp_feedback
 
-* shapers: their loops close through nets SLOW and fast_sum
-xslow VDD VSS pa VTH GAIN SLOW SLOW ib_slow slow_shaper
+* shapers: the slow shaper's loops close through nets slow_buf and SLOW, the
+* fast shaper's through fast_sum
+xslow VDD VSS pa VTH GAIN PEAK1 PEAK0 slow_buf slow_buf SLOW SLOW ib_slow slow_shaper
 xfast VDD VSS pa VTH fast_sum fast_sum fast ib_fast fast_shaper
 
 * threshold and discriminator: the fine DAC loop closes through net dac_loop

@@ -39,7 +39,7 @@ vfine2 fine2 0 pwl(0 0 800n 0 801n {vdd} 1600n {vdd} 1601n 0 2400n 0 2401n {vdd}
 vfine3 fine3 0 pwl(0 0 1600n 0 1601n {vdd})
 
 * shapers, each loop wire carries an injection pair
-xslow vdd_slow 0 pa vth gain slow_fb slow ib_slow slow_shaper
+xslow vdd_slow 0 pa vth gain 0 vdd slow_buf slow_buf slow_fb slow ib_slow slow_shaper
 vinj_slow slow slow_fb dc 0 ac 0
 iinj_slow 0 slow dc 0 ac 0
 cslow slow 0 2p
