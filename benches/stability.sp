@@ -1,6 +1,6 @@
 Loop gain of every feedback amplifier with its real load
 .include $ROOT/benches/sipm.spice
-.param trim=0 gain_level=1 vth=0.5
+.param trim=0 gain_level=1 vth=0.5 peak1_level=0 peak0_level=1
 
 * Every loop of the channel is broken where it closes at the top level, on
 * the wire between two ports, driving side first. The cells and loads are
@@ -56,8 +56,13 @@ xsipm in anode fire sipm
 xhv anode 0 sipm_bias
 vfire fire 0 0
 
-* slow shaper, broken between OUT and FB
-xslow vdd 0 pa vth gain slow_fb slow ib_slow slow_shaper
+* slow shaper, its buffer broken between BUF and BUF_FB and its follower
+* between OUT and FB, in every PEAK setting
+epeak1 peak1 0 vdd 0 {peak1_level}
+epeak0 peak0 0 vdd 0 {peak0_level}
+xslow vdd 0 pa vth gain peak1 peak0 slow_buf slow_buf_fb slow_fb slow ib_slow slow_shaper
+vinj_sbuf slow_buf slow_buf_fb dc 0 ac 0
+iinj_sbuf 0 slow_buf dc 0 ac 0
 vinj_slow slow slow_fb dc 0 ac 0
 iinj_slow 0 slow dc 0 ac 0
 cslow slow 0 2p
@@ -104,17 +109,6 @@ foreach code 0 255
     set file = loop_buf_{$code}_{$level}_i.txt
     wrdata $file i(vinj_buf)
     alter @iinj_buf[acmag]=0
-    alter @vinj_slow[acmag]=1
-    alter @iinj_slow[acmag]=0
-    ac dec 20 1 10g
-    set file = loop_slow_{$code}_{$level}_v.txt
-    wrdata $file v(slow) v(slow_fb)
-    alter @vinj_slow[acmag]=0
-    alter @iinj_slow[acmag]=1
-    ac dec 20 1 10g
-    set file = loop_slow_{$code}_{$level}_i.txt
-    wrdata $file i(vinj_slow)
-    alter @iinj_slow[acmag]=0
     alter @vinj_fast[acmag]=1
     alter @iinj_fast[acmag]=0
     ac dec 20 1 10g
@@ -148,6 +142,65 @@ foreach code 0 255
     set file = loop_ls_{$code}_{$level}_i.txt
     wrdata $file i(vinj_ls)
     alter @iinj_ls[acmag]=0
+    set p1 = 0
+    set p0 = 1
+    alter @vinj_sbuf[acmag]=1
+    ac dec 20 1 10g
+    set file = loop_sbuf_{$code}_{$level}_{$p1}{$p0}_v.txt
+    wrdata $file v(slow_buf) v(slow_buf_fb)
+    alter @vinj_sbuf[acmag]=0
+    alter @iinj_sbuf[acmag]=1
+    ac dec 20 1 10g
+    set file = loop_sbuf_{$code}_{$level}_{$p1}{$p0}_i.txt
+    wrdata $file i(vinj_sbuf)
+    alter @iinj_sbuf[acmag]=0
+    alter @vinj_slow[acmag]=1
+    ac dec 20 1 10g
+    set file = loop_slow_{$code}_{$level}_{$p1}{$p0}_v.txt
+    wrdata $file v(slow) v(slow_fb)
+    alter @vinj_slow[acmag]=0
+    alter @iinj_slow[acmag]=1
+    ac dec 20 1 10g
+    set file = loop_slow_{$code}_{$level}_{$p1}{$p0}_i.txt
+    wrdata $file i(vinj_slow)
+    alter @iinj_slow[acmag]=0
+  end
+end
+
+* the other PEAK settings at high gain, where the slow loops differ only
+* through the Sallen-Key network
+foreach code 0 255
+  foreach setting 0 2 3
+    alterparam trim = $code
+    alterparam gain_level = 1
+    let p1 = floor($setting / 2)
+    let p0 = $setting - 2 * p1
+    set p1 = $&p1
+    set p0 = $&p0
+    alterparam peak1_level = $p1
+    alterparam peak0_level = $p0
+    reset
+    set level = 1
+    alter @vinj_sbuf[acmag]=1
+    ac dec 20 1 10g
+    set file = loop_sbuf_{$code}_{$level}_{$p1}{$p0}_v.txt
+    wrdata $file v(slow_buf) v(slow_buf_fb)
+    alter @vinj_sbuf[acmag]=0
+    alter @iinj_sbuf[acmag]=1
+    ac dec 20 1 10g
+    set file = loop_sbuf_{$code}_{$level}_{$p1}{$p0}_i.txt
+    wrdata $file i(vinj_sbuf)
+    alter @iinj_sbuf[acmag]=0
+    alter @vinj_slow[acmag]=1
+    ac dec 20 1 10g
+    set file = loop_slow_{$code}_{$level}_{$p1}{$p0}_v.txt
+    wrdata $file v(slow) v(slow_fb)
+    alter @vinj_slow[acmag]=0
+    alter @iinj_slow[acmag]=1
+    ac dec 20 1 10g
+    set file = loop_slow_{$code}_{$level}_{$p1}{$p0}_i.txt
+    wrdata $file i(vinj_slow)
+    alter @iinj_slow[acmag]=0
   end
 end
 .endc

@@ -6,11 +6,25 @@ proc margin {loop code level} {
     measure::margin_from_files [file join $::env(SIGNOFF_DIR) loop_${loop}_${code}_$level]
 }
 
+# The slow shaper's two loops are measured in the default PEAK setting at
+# both gains, and in the other settings at high gain.
+proc slow_margins {loop name} {
+    set margins {}
+    foreach code {0 255} {
+        foreach {level setting} {1 00 1 01 1 10 1 11 0 01} {
+            set pm [measure::margin_from_files \
+                [file join $::env(SIGNOFF_DIR) loop_${loop}_${code}_${level}_$setting]]
+            puts "stability: $name, trim $code, gain $level, PEAK $setting: [format %.1f $pm] degrees"
+            lappend margins $pm
+        }
+    }
+    return $margins
+}
+
 set figures {
     preamp_hg_pm_deg {pa 1}
     preamp_lg_pm_deg {pa 0}
     buffer_pm_deg {buf {1 0}}
-    slow_pm_deg {slow {1 0}}
     fast_pm_deg {fast {1 0}}
     fine_dac_pm_deg {dac {1 0}}
     level_shift_pm_deg {ls {1 0}}
@@ -27,3 +41,6 @@ foreach {figure setting} $figures {
     }
     puts "$figure = [format %.2f [measure::worst $margins 45 {}]]"
 }
+
+puts "slow_pm_deg = [format %.2f [measure::worst [slow_margins slow "slow follower"] 45 {}]]"
+puts "slow_buffer_pm_deg = [format %.2f [measure::worst [slow_margins sbuf "slow buffer"] 45 {}]]"
