@@ -12,7 +12,7 @@ PEX      := $(DRAWN:%=build/pex/%.spice)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists layout pex rtl model model-fit model-linearity model-train check test test-tcl test-rtl \
-        logic reset flow channel signoff crossings datasheet plots results clean
+        logic reset flow channel signoff crossings datasheet inl-peak plots results clean
 
 all: netlists layout pex rtl model
 
@@ -133,6 +133,12 @@ datasheet: all
 	  --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet
 	signoff sim datasheet/datasheet.toml dark_current --corner ss_cold --samples 0 \
 	  --out build/datasheet-dark
+
+# Low-gain INL in every PEAK setting at the three corners, outside CI. The
+# figures feed doc/peaking.rst.
+inl-peak: all
+	signoff sim datasheet/datasheet.toml inl_peak --corner tt,ss_cold,ff_hot --samples 0 \
+	  --out build/inl-peak
 
 # The datasheet's plots, from the last sign-off run of the channel and the
 # datasheet run. gnuplot comes from Debian's packages.
