@@ -372,3 +372,98 @@ Drawn core
        that Magic finds, and signoff's pex check holds it to the schematic
        and to at least half of that capacitance.
        One threshold trial at tt went from 9.2 s to 2.0 s.
+
+Selectable slow peaking
+-----------------------
+
+Figures are from the channel benches with the slow shaper from its
+schematic and the drawn core from its extraction, on the commit named, or
+from a bench of the slow shaper alone driven by the channel's PA waveform
+where that is said.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the pole-zero pole held for the 150 and 200 ns settings, the
+       200 ns setting gave 6 mV/pe (shaper alone at tt, PA from the gain
+       bench).
+     - A long low pass sees the pole-zero network's output as an impulse,
+       whose area follows the network's DC gain, and that gain is held for
+       SLOW's baseline.
+     - The default keeps a DC gain of 0.35 and divides its signal by RG;
+       150 and 200 ns get 0.23 through R1C, the gain before the modes, and
+       the 200 ns low pass runs near Q = 0.9. 9.3 to 9.5 mV/pe at tt
+       (peak bench, commit 339cec4).
+   * - An earlier sizing of the buffered shaper (CB 1 pF, a 3 pF follower
+       load) read about 0.020 pe at ff_hot and trim code 255 (the noise
+       bench's deck, run outside signoff).
+     - Centred at 100 ns at tt, the default peaks at 81 ns at ff_hot, where
+       the preamplifier's series noise is 9 % higher, and the shaper still
+       added 0.0093 pe.
+     - A DC gain of 0.35 at the pole-zero node, which lowers R1's current
+       noise, a 5 pF load on the follower, CB of 1.5 pF and the follower's
+       pair at W 120 um. 0.0195 pe at ff_hot (noise bench, commit 339cec4).
+   * - The follower's NMOS loads at W/L 0.4 left SLOW at 0.31 V at ff_hot
+       (shaper alone).
+     - The loads' gate voltage rose to 0.87 V and pushed the input pair
+       into triode.
+     - Loads at W/L 4 (W 12 um, L 3 um), the noise share of the loads
+       accepted.
+   * - The buffer driving RA as a single stage followed X with a gain of
+       0.93 (shaper alone at tt).
+     - RA loads the single stage's output, so its loop gain was about 13.
+     - A second, common-source stage with Miller compensation.
+   * - Model agreement 6.87 % at tt (model bench, with the three-pole fit
+       of commit da6e176).
+     - The three-pole fit placed the zero at 18 ns: the buffered shaper
+       has a fourth pole, the follower's output pole, inside the fitted
+       band.
+     - The fit takes four poles and the Verilog-A model gains an output
+       pole. 0.48 to 1.93 % at the three corners (commit 339cec4).
+
+Peaking time at ss_cold and ff_hot
+----------------------------------
+
+Every time constant of the slow shaper is a res_high_po resistor against a
+MIM capacitor. At ss_cold the sheet resistance is 13.8 % high and the MIM
+density 11.5 % high; at ff_hot both are low. The narrow resistors' width
+moves the other way at these corners (the poly is 11 nm wider at ss), and
+temperature moves them by about 2.5 %, so a narrow resistor reads about
+7 % high at ss_cold and 10 % low at ff_hot. The capacitor alone moves by
+more than the 10 % allowed. Three attempts were recorded, each with the
+ratio of the peaking time to its tt value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Attempt
+     - tt (ns), PEAK 00 / 01 / 10 / 11
+     - ss_cold
+     - ff_hot
+   * - 1. Narrow resistors everywhere, every setting centred at tt (peak
+       bench, commit 339cec4)
+     - 49.0 / 98.9 / 148.6 / 198.5
+     - 59.3 / 121.2 / 182.0 / 242.2 (+21 to 23 %)
+     - 41.1 / 80.8 / 120.8 / 160.8 (-16 to -19 %)
+   * - 2. Sallen-Key resistors RA, RB and RG 2.85 um wide, to remove their
+       width variation (peak bench on a copy of commit 339cec4)
+     - 51.4 / 101.3 / 153.0 / 202.6
+     - 61.4 / 123.1 / 187.0 / 248.2 (+20 to 23 %)
+     - 41.8 / 80.9 / 121.0 / 159.9 (-19 to -21 %)
+   * - 3. R1, which sets the default's 87 ns pole, made of two long LVT
+       NMOS in triode at full gate drive, whose resistance moves little
+       with these corners (shaper alone, default setting, PA from the gain
+       bench at each corner)
+     - 130.8 (not centred)
+     - 159.9 (+22 %)
+     - 108.3 (-17 %)
+
+None of the three brings a setting within 10 % at ss_cold or ff_hot. The
+best figures are those of attempt 1, which is the design. The rows
+``peaking_50`` to ``peaking_200`` stand in the pending list with these
+figures.

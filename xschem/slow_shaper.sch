@@ -12,7 +12,7 @@ T {0.30 pF, bottom plate on PA as before, the whole load on the preamplifier} 12
 T {in series with RPZ at high gain, 0.3 % of it at ss_cold} -180 -480 0 1 0.2 0.2 {}
 T {6.65M adds to RPZ for 2.2 us at low gain} 20 -390 0 0 0.2 0.2 {}
 T {both ends open at high gain, so the 0.23 pF of RLG stays off X} 0 -300 0 0 0.2 0.2 {}
-T {360k: DC gain 0.35 and a 87 ns pole in the default setting} 220 -140 0 0 0.2 0.2 {}
+T {360k: DC gain 0.35 and an 87 ns pole in the default setting} 220 -140 0 0 0.2 0.2 {}
 T {on at 150 and 200 ns: DC gain 0.23 as before the modes, so the baseline stays} 460 -140 0 0 0.2 0.2 {}
 T {on at 50 ns: pole-zero pole near 17 ns} 760 -140 0 0 0.2 0.2 {}
 T {LVT, 0.6 % of R1B at ss_cold} 740 -50 0 0 0.2 0.2 {}

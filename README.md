@@ -105,6 +105,11 @@ three corners, outside CI (results in `doc/model.rst`):
 
     make model-linearity model-train
 
+Run the low-gain INL in every slow peaking setting (PEAK[1:0]) at the three
+corners, outside CI (results in `doc/peaking.rst`):
+
+    make inl-peak
+
 Run each block's shortest bench at the crossings of the supply, temperature
 and passive ranges, outside CI (results in `doc/crossings.rst`):
 
@@ -153,7 +158,7 @@ datasheet.
 | `tests/` | tcltest cases and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the extra corners |
-| `doc/` | the datasheet and its plots, design review, design failures, the crossings record and the slow-path model |
+| `doc/` | the datasheet and its plots, design review, design failures, the crossings record, the slow peaking record and the slow-path model |
 
 ## References
 
