@@ -1,4 +1,5 @@
 High-gain conversion gain at trim codes 0 and 255
+* run: signoff sim signoff/channel.toml gain --corner tt
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sipm.spice
 .include $ROOT/benches/fixture.spice

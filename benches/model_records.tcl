@@ -1,4 +1,5 @@
 # Long slow-path records on the Verilog-A model
+# run: make model-linearity model-train
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]

@@ -1,4 +1,5 @@
 Slow-path noise at high gain, trim chain included
+* run: signoff sim signoff/channel.toml noise --corner tt
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sipm.spice
 .include $ROOT/benches/fixture.spice

@@ -1,4 +1,5 @@
 # Search logic benches in Icarus: the bench around the fast-path model, or the reset test
+# run: make logic reset (or signoff sim signoff/channel.toml logic)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl rtl.tcl]

@@ -1,4 +1,5 @@
 # Threshold search and fine-threshold bisection
+# run: signoff sim signoff/channel.toml threshold --corner tt --samples 0
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
