@@ -98,12 +98,12 @@ C {devices/lab_pin.sym} -80 110 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} -80 140 0 1 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} -80 170 0 1 {name=l47 lab=IB_PA}
 T {1 uA, always on} -60 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 280 0 0 {name=MPAS L=2 W=1 nf=1 mult=15 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 280 0 0 {name=MPAS L=2 W=1 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -120 280 0 0 {name=l48 lab=vp}
 C {devices/lab_pin.sym} -80 250 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} -80 280 0 1 {name=l50 lab=VDD}
 C {devices/lab_pin.sym} -80 310 0 1 {name=l51 lab=pa_active}
-T {7.5 uA more when active, 15 % under the first cut for 2.64 mW at tt} -60 270 0 0 0.2 0.2 {}
+T {8 uA more when active, 10 % under the first cut: the default-mode noise at ff_hot} -60 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 400 0 0 {name=MSPA L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -120 400 0 0 {name=l52 lab=standby}
 C {devices/lab_pin.sym} -80 370 0 1 {name=l53 lab=pa_active}

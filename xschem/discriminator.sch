@@ -72,12 +72,12 @@ C {devices/lab_pin.sym} 380 300 0 0 {name=l30 lab=VSS}
 T {matched to R1, 134 um2 for 0.2 % sigma} 420 300 0 0 0.2 0.2 {}
 
 T {comparator} 700 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -100 0 0 {name=MT3 L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -100 0 0 {name=MT3 L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l31 lab=PB}
 C {devices/lab_pin.sym} 920 -130 0 1 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} 920 -70 0 1 {name=l33 lab=TAIL3}
 C {devices/lab_pin.sym} 920 -100 0 1 {name=l34 lab=VDD}
-T {tail 30 uA (6 x MB3)} 940 -90 0 0 0.2 0.2 {}
+T {tail 15 uA (3 x MB3), half the first cut for the power aim} 940 -90 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 100 0 0 {name=M3 L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l35 lab=A2}
@@ -98,22 +98,22 @@ C {devices/lab_pin.sym} 680 300 0 0 {name=l43 lab=D4}
 C {devices/lab_pin.sym} 720 270 0 1 {name=l44 lab=A}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l45 lab=VSS}
 C {devices/lab_pin.sym} 720 300 0 1 {name=l46 lab=VSS}
-T {mirror output, 15 uA} 740 310 0 0 0.2 0.2 {}
+T {mirror output, 7.5 uA} 740 310 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MN3 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l47 lab=D4}
 C {devices/lab_pin.sym} 1120 270 0 1 {name=l48 lab=D4}
 C {devices/lab_pin.sym} 1120 330 0 1 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 1120 300 0 1 {name=l50 lab=VSS}
-T {mirror diode, 15 uA} 1140 310 0 0 0.2 0.2 {}
+T {mirror diode, 7.5 uA} 1140 310 0 0 0.2 0.2 {}
 
 T {second stage} 1400 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -100 0 0 {name=MP6 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -100 0 0 {name=MP6 L=1 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -100 0 0 {name=l51 lab=PB}
 C {devices/lab_pin.sym} 1520 -130 0 1 {name=l52 lab=VDD}
 C {devices/lab_pin.sym} 1520 -70 0 1 {name=l53 lab=B}
 C {devices/lab_pin.sym} 1520 -100 0 1 {name=l54 lab=VDD}
-T {load 25 uA (5 x MB3)} 1540 -90 0 0 0.2 0.2 {}
+T {load 12.5 uA (2.5 x MB3), half the first cut} 1540 -90 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MN5 L=1 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 100 0 0 {name=l55 lab=A}
