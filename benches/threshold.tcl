@@ -21,8 +21,11 @@ set probe_codes {0 8 15}
 set tolerance 0.004
 set target 0.5
 
-# Write the deck. The search logic drives FINE when search=1; otherwise FINE
-# holds the code parameter, the logic stays in reset and the clock is still.
+# Write the deck. The search logic drives FINE when SEARCH is at 1 V;
+# otherwise FINE holds the code set on CODE3 to CODE0, the logic stays in
+# reset and the clock is still. SEARCH, the code and the charge (NPE, in pe)
+# are sources that each trial alters, so that only a change of trim code
+# parses the deck again.
 set deck [file join $dir threshold.sp]
 set channel [open $deck w]
 puts $channel "Threshold search and bisection
@@ -32,7 +35,7 @@ puts $channel "Threshold search and bisection
 .include $root/spice/channel.spice
 .include $root/benches/sipm.spice
 .include $root/benches/fixture.spice
-.param trim=0 vth=0.5 search=1 code=8 npe=0 tmode_level=$tmode_level
+.param trim=0 vth=0.5 tmode_level=$tmode_level
 
 vsupply vdd 0 {vdd}
 xfix vdd 0 fire gain pp_en fine3 fine2 fine1 fine0 slow trig tmode peak1 peak0 cal_en cal_in fixture
@@ -45,9 +48,19 @@ vcal_in cal_in 0 1
 egain gain 0 vdd 0 1
 epp pp_en 0 vdd 0 1
 
-vclk clk 0 pulse(0 {search*vdd} 100n 1n 1n 11.5n 25n)
-vrst rst_n 0 pwl(0 0 150n 0 150.001n {search*vdd})
-vstart start 0 pwl(0 0 300n 0 300.001n {search*vdd} 400n {search*vdd} 400.001n 0)
+vsearch search 0 1
+vcode3 code3 0 {vdd}
+vcode2 code2 0 0
+vcode1 code1 0 0
+vcode0 code0 0 0
+vnpe npe 0 0
+
+vclk clk_free 0 pulse(0 {vdd} 100n 1n 1n 11.5n 25n)
+vrst rst_free 0 pwl(0 0 150n 0 150.001n {vdd})
+vstart start_free 0 pwl(0 0 300n 0 300.001n {vdd} 400n {vdd} 400.001n 0)
+bclk clk 0 v = v(search) * v(clk_free)
+brst rst_n 0 v = v(search) * v(rst_free)
+bstart start 0 v = v(search) * v(start_free)
 ain \[clk rst_n start trig\] \[d_clk d_rst_n d_start d_trig\] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 asearch \[d_clk d_rst_n d_start d_trig\] \[d_fine3 d_fine2 d_fine1 d_fine0 d_cal d_done\] search
@@ -55,14 +68,14 @@ asearch \[d_clk d_rst_n d_start d_trig\] \[d_fine3 d_fine2 d_fine1 d_fine0 d_cal
 aout \[d_fine3 d_fine2 d_fine1 d_fine0 d_cal d_done\] \[s3 s2 s1 s0 cal done\] to_supply
 .model to_supply dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
 
-bfine3 fine3 0 v = {search} * v(s3) + {(1 - search) * vdd * (floor(code/8) - 2*floor(code/16))}
-bfine2 fine2 0 v = {search} * v(s2) + {(1 - search) * vdd * (floor(code/4) - 2*floor(code/8))}
-bfine1 fine1 0 v = {search} * v(s1) + {(1 - search) * vdd * (floor(code/2) - 2*floor(code/4))}
-bfine0 fine0 0 v = {search} * v(s0) + {(1 - search) * vdd * (code - 2*floor(code/2))}
+bfine3 fine3 0 v = v(search) * v(s3) + (1 - v(search)) * v(code3)
+bfine2 fine2 0 v = v(search) * v(s2) + (1 - v(search)) * v(code2)
+bfine1 fine1 0 v = v(search) * v(s1) + (1 - v(search)) * v(code1)
+bfine0 fine0 0 v = v(search) * v(s0) + (1 - v(search)) * v(code0)
 
 xcal cal cal_stair cal_charge
-vcharge charge 0 pwl(0 0 100n 0 100.5n {npe})
-bfire fire 0 v = v(cal_stair) + v(charge)
+vcharge charge 0 pwl(0 0 100n 0 100.5n 1)
+bfire fire 0 v = v(cal_stair) + v(npe) * v(charge)
 .end"
 close $channel
 
@@ -104,10 +117,19 @@ proc value {lines name} {
 }
 
 proc setup {args} {
+    global vdd
     foreach {name value} $args {
-        send "alterparam $name=$value"
+        switch $name {
+            search {send "alter vsearch dc = $value"}
+            npe    {send "alter vnpe dc = $value"}
+            code {
+                foreach bit {3 2 1 0} {
+                    send "alter vcode$bit dc = [expr {(($value >> $bit) & 1) * $vdd}]"
+                }
+            }
+            default {error "threshold: no source for '$name'"}
+        }
     }
-    send reset
 }
 
 send "set num_threads=1"
@@ -135,6 +157,7 @@ set backward 0
 set covers {}
 foreach trim $trims {
     send "alterparam trim=$trim"
+    send reset
 
     # search in d_cosim
     puts "threshold: trim $trim, search"
