@@ -153,6 +153,8 @@ datasheet: all
 	  --corner tt,ss_cold,ff_hot --samples 0 --out build/datasheet
 	signoff sim datasheet/datasheet.toml dark_current --corner ss_cold --samples 0 \
 	  --out build/datasheet-dark
+	signoff sim datasheet/datasheet.toml noise_sources --corner tt --samples 0 \
+	  --out build/datasheet-noise
 
 # Low-gain INL in every PEAK setting at the three corners, outside CI. The
 # figures feed doc/peaking.rst.
