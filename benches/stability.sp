@@ -1,7 +1,7 @@
 Loop gain of every feedback amplifier with its real load
 * run: signoff sim signoff/channel.toml stability --corner tt
 .include $ROOT/benches/sipm.spice
-.param trim=0 gain_level=1 vth=0.5 peak1_level=0 peak0_level=1
+.param vth=0.5
 
 * Every loop of the channel is broken where it closes at the top level, on
 * the wire between two ports, driving side first. The cells and loads are
@@ -9,20 +9,21 @@ Loop gain of every feedback amplifier with its real load
 vsupply vdd 0 {vdd}
 vpp pp_en 0 {vdd}
 vtmode tmode 0 {vdd}
-vgain gain_source 0 {gain_level*vdd}
+egain gain_source 0 vdd 0 1
 rgain gain_source gain 1k
 vvth vth_source 0 {vth}
 rvth vth_source vth 100
 
-* trim code and fine code 8
-et7 t7 0 vdd 0 {floor(trim/128) - 2*floor(trim/256)}
-et6 t6 0 vdd 0 {floor(trim/64) - 2*floor(trim/128)}
-et5 t5 0 vdd 0 {floor(trim/32) - 2*floor(trim/64)}
-et4 t4 0 vdd 0 {floor(trim/16) - 2*floor(trim/32)}
-et3 t3 0 vdd 0 {floor(trim/8) - 2*floor(trim/16)}
-et2 t2 0 vdd 0 {floor(trim/4) - 2*floor(trim/8)}
-et1 t1 0 vdd 0 {floor(trim/2) - 2*floor(trim/4)}
-et0 t0 0 vdd 0 {trim - 2*floor(trim/2)}
+* trim code and fine code 8; the control block sets the trim bits, the gain
+* and PEAK by alter, so that a change of setting needs no new parse
+et7 t7 0 vdd 0 0
+et6 t6 0 vdd 0 0
+et5 t5 0 vdd 0 0
+et4 t4 0 vdd 0 0
+et3 t3 0 vdd 0 0
+et2 t2 0 vdd 0 0
+et1 t1 0 vdd 0 0
+et0 t0 0 vdd 0 0
 rt7 t7 trim7 1k
 rt6 t6 trim6 1k
 rt5 t5 trim5 1k
@@ -67,8 +68,8 @@ vfire fire 0 0
 
 * slow shaper, its buffer broken between BUF and BUF_FB and its follower
 * between OUT and FB, in every PEAK setting
-epeak1 peak1 0 vdd 0 {peak1_level}
-epeak0 peak0 0 vdd 0 {peak0_level}
+epeak1 peak1 0 vdd 0 0
+epeak0 peak0 0 vdd 0 1
 xslow vdd 0 pa vth gain peak1 peak0 slow_buf slow_buf_fb slow_fb slow ib_slow slow_shaper
 vinj_sbuf slow_buf slow_buf_fb dc 0 ac 0
 iinj_sbuf 0 slow_buf dc 0 ac 0
@@ -99,9 +100,13 @@ ctrig trig 0 20f
 set num_threads=1
 foreach code 0 255
   foreach level 1 0
-    alterparam trim = $code
-    alterparam gain_level = $level
-    reset
+    let bit = 0
+    while bit < 8
+      let b = floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1))
+      alter et$&bit gain = $&b
+      let bit = bit + 1
+    end
+    alter egain gain = $level
     alter @vinj_pa[acmag]=1
     alter @iinj_pa[acmag]=0
     ac dec 20 1 10g
@@ -197,15 +202,19 @@ end
 * through the Sallen-Key network
 foreach code 0 255
   foreach setting 0 2 3
-    alterparam trim = $code
-    alterparam gain_level = 1
+    let bit = 0
+    while bit < 8
+      let b = floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1))
+      alter et$&bit gain = $&b
+      let bit = bit + 1
+    end
+    alter egain gain = 1
     let p1 = floor($setting / 2)
     let p0 = $setting - 2 * p1
     set p1 = $&p1
     set p0 = $&p0
-    alterparam peak1_level = $p1
-    alterparam peak0_level = $p0
-    reset
+    alter epeak1 gain = $p1
+    alter epeak0 gain = $p0
     set level = 1
     alter @vinj_sbuf[acmag]=1
     ac dec 20 1 10g

@@ -141,9 +141,9 @@ send "save v(trig) v(done) v(s3) v(s2) v(s1) v(s0) v(xfix.xchan.fast) v(xfix.xch
 proc trial {code charge} {
     global vdd
     setup search 0 code $code npe $charge
-    send "tran 1n 350n 0 1n"
+    send "tran 1n 250n 0 1n"
     set before [value [send "meas tran before max v(trig) from=50n to=100n"] before]
-    set after [value [send "meas tran after max v(trig) from=100n to=350n"] after]
+    set after [value [send "meas tran after max v(trig) from=100n to=250n"] after]
     if {$before > $vdd / 2} {
         return high
     }
