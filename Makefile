@@ -64,9 +64,21 @@ build/model/slow_path.osdi: model/slow_path.va
 	test -f $@
 
 # the test command: measurement and logic tests, then the whole sign-off of
-# every configuration
+# every configuration. The configurations run side by side, each into its
+# own log, which is printed whole when both have ended; any that fails
+# fails the check.
 check: all test
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/check
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/check/$$name.log; \
+	  rc=$$(cat build/check/$$name.rc 2>/dev/null || echo missing); \
+	  [ "$$rc" = 0 ] || { echo "check: signoff run $$config ended with $$rc"; status=1; }; \
+	done; exit $$status
 
 test: test-tcl test-rtl
 
@@ -98,7 +110,7 @@ flow:
 CHANNEL_RUN := build/channel/spec/channel/tt
 
 channel: all
-	@echo "channel: one ngspice run of 33.5 us of the whole channel at tt, about 9 minutes on one core"
+	@echo "channel: two ngspice runs of the whole channel at tt (33.5 us from the supply ramp, then 3 us settled for its power), about 12 minutes on one core"
 	rm -rf build/channel
 	signoff sim $(CONFIG) channel --corner tt --out build/channel
 	@grep '^channel:' $(CHANNEL_RUN)/post.log

@@ -8,7 +8,11 @@ CR-RC fast shaper with a discriminator gives the trigger at TRIG. An 8-bit
 trim DAC sets the DC level of IN, and so the overvoltage of the SiPM, whose
 anode sits at the common negative bias. The discriminator's threshold is set
 by a 4-bit fine DAC above a reference, and a small search logic trims it to
-half a photoelectron (pe) on injected half-pe pulses.
+half a photoelectron (pe) on injected half-pe pulses. Three modes extend the
+default channel: a peak-timed trigger (TMODE), four slow peaking times
+(PEAK1, PEAK0) and a calibration injector into IN (CAL_EN, CAL_IN). In the
+default setting (TMODE 0, PEAK 01, CAL_EN 0) the channel is the one that the
+specification describes, and every row of the specification is read there.
 
 The channel carries the SPIROC front end, built in 0.35 um SiGe for 5 V and
 3.5 V, to this process. What changed, and why, is described at the end of
@@ -21,7 +25,10 @@ this datasheet.
    SiPM cathode ------------------------------------------- IN (-)               |
                    preamp_feedback (Cf 1 pF | Cf 20 pF + switch | Rf | shift) ---+-> fast_shaper -> FAST
                                                                                              |
-                             VTH -> fine_dac (FINE[3:0]) -> VT -> discriminator (FAST > VT) -> TRIG
+                             VTH -> fine_dac (FINE[3:0]) -> VT -> discriminator (FAST > VT)
+                                                                          | LE          | FAST
+                                                                       zero_cross (TMODE) -> TRIG
+   CAL_IN -> cal_inject (CAL_EN) -> IN          PEAK[1:0] -> slow_shaper
    bias_gen (PP_EN) feeds every block.    thr_search: TRIG, CLK -> FINE[3:0], CAL, DONE
 
 A photoelectron is 44.06 fC, at a SiPM gain of 2.75e5. Every figure below is
@@ -70,7 +77,7 @@ The analog channel is the SPICE subcircuit ``channel``.
      - fine threshold code, from the search logic
    * - SLOW
      - analog out
-     - baseline 0.4 to 0.6 V
+     - baseline 0.47 to 0.61 V
      - slow-shaper output, for up to 2 pF
    * - TRIG
      - digital out
@@ -158,7 +165,8 @@ Gain
 ~~~~
 
 GAIN high selects Cf of 1 pF, for about 10 mV a photoelectron at SLOW and a
-range of 15 to 39 pe, smallest at trim code 255 and ss_cold. GAIN low adds
+range of 20 pe at trim code 0 but only 7 to 12 pe at trim code 255 (Known
+limits). GAIN low adds
 20 pF, for about 0.5 mV a photoelectron and a linear range beyond 200 pe. The slow shaper's pole-zero network
 follows the gain setting. The fast path is meant for high gain: the
 threshold is trimmed and judged at high gain only.
@@ -177,11 +185,11 @@ If TRIG fires within 25 cycles, or was high already, the threshold is below
 about 4.6 us. The code found is the highest whose threshold lies below
 0.5 pe in the search's own trials, and the step is about 0.05 pe. Measured
 afterwards by charge bisection, the found code's threshold lies within
-0.04 pe of 0.5 pe at every corner and mismatch sample, and can lie a little
-above it: at trim code 255 and tt the search kept code 9, which bisection
-puts at 0.520 pe. The search's trials follow one another on the CAL
-staircase while each bisection trial starts from rest, and this difference
-of 0.02 pe was not traced further.
+0.054 pe of 0.5 pe at every corner and mismatch sample (the results table).
+The search and the bisection agree on the code: the bench's CAL staircase
+once released a charge doublet at each carry of its counter, which made one
+trial fire above 0.5 pe (design failures record); it now counts in a
+thermometer code.
 
 Keep the injected charge clean of other hits during the search. A dark count
 of 1 pe during a trial keeps a bit that should have been cleared.
@@ -220,92 +228,294 @@ trigger cell draws no current.
      - Unit
      - Conditions
    * - time walk, 1 to 10 pe, TMODE high
-     - 0.08
-     - 0.78
      - 0.13
+     - 0.70
+     - 0.20
      - ns
      - high gain, FINE 8
    * - time walk, 1 to 10 pe, TMODE low
-     - 8.03
-     - 9.02
-     - 7.22
+     - 8.88
+     - 10.00
+     - 8.00
      - ns
      - high gain, FINE 8
    * - threshold error from 0.5 pe after the search, TMODE high
-     - 0.021
-     - 0.021
-     - 0.024
+     - 0.050
+     - 0.050
+     - 0.030
      - pe
      - worse of trim codes 0 and 255
    * - active power at rest, TMODE high
-     - 2.973
-     - 2.041
-     - 4.297
+     - 2.751
+     - 1.895
+     - 3.973
      - mW
      - trim code 128, FINE 8
    * - active power at rest, TMODE low
-     - 2.907
-     - 2.000
-     - 4.196
+     - 2.684
+     - 1.854
+     - 3.872
      - mW
      - trim code 128, FINE 8
    * - TRIG after the charge, 1 and 10 pe, TMODE high
-     - 40.6, 40.5
-     -
-     -
+     - 41.6, 41.5
+     - 48.1, 47.4
+     - 35.6, 35.8
      - ns
      - high gain, FINE 8
    * - TRIG after the charge, 1 and 10 pe, TMODE low
-     - 19.0, 11.0
-     -
-     -
+     - 21.8, 12.9
+     - 24.7, 14.6
+     - 19.4, 11.4
      - ns
      - high gain, FINE 8
    * - TRIG jitter at 1 pe, TMODE high (estimate)
-     - 1.1
+     - 1.12
      -
      -
      - ns rms
      - noise at the comparator input over its slope
 
-The walk, threshold and power figures come from ``signoff sim`` of the walk
-and threshold_tmode benches on commit b008c95, the latency and jitter from
-the trigger bench of ``datasheet/datasheet.toml`` at tt on commit 3f1e5da,
-all with the extracted core and the other cells from their schematics.
-Power at rest is the mean over the 250 ns before the first charge of a
-transient that starts at the operating point. The jitter is the rms of the
-``.noise`` spectrum at the comparator's input (1.44 mV) over the slope of
-that node where it crosses after a 1 pe peak (1.32 mV/ns). It is an estimate, because ngspice's devices are
-silent in transient, and it falls in proportion to the charge. The peak-timed
-trigger trades jitter at 1 pe for walk, since FAST falls about three times
-more slowly than it rises.
+The walk, threshold, power and latency figures come from the walk and
+threshold_tmode benches of ``signoff run signoff/channel.toml`` on commit
+ba1ef4c, the jitter from the trigger bench of ``make datasheet`` at tt on
+commit 2b78f4b, all with the extracted core and the other cells from their
+schematics. The threshold with TMODE high is the one that LE's edge arms,
+so it equals the leading-edge threshold at every corner. Power at rest is
+the mean over the 250 ns before the first charge of a transient that starts
+at the operating point. The jitter is the rms of the ``.noise`` spectrum at
+the comparator's input (1.44 mV) over the slope of that node where it
+crosses after a 1 pe peak (1.29 mV/ns). It is an estimate, because
+ngspice's devices are silent in transient, and it falls in proportion to
+the charge. The peak-timed trigger trades jitter at 1 pe for walk, since
+FAST falls about three times more slowly than it rises.
+
+Slow peaking time
+~~~~~~~~~~~~~~~~~
+
+PEAK1 and PEAK0 choose the slow shaper's peaking time: 00 50 ns, 01 100 ns
+(the default, and the specification's setting), 10 150 ns and 11 200 ns.
+Peaking time is counted from the charge to the peak of SLOW at high gain.
+The 150 and 200 ns settings lengthen the shaper's two low-pass poles and
+keep its pole-zero network, so SLOW's baseline moves with the trim code as
+in the default; only 50 ns also shortens the pole-zero pole. Every switch
+that sets a time constant stays under 1 % of its resistor at ss_cold. The
+50 ns setting gives shorter pulses for higher hit rates, at about 1.5 times
+the default's noise; the longer settings give longer pulses at about the
+default's noise. Change PEAK while the channel is idle: the benches start each setting from its own
+operating point, and the time that SLOW takes to settle after a change of
+setting has not been measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 18 18 19 19
+
+   * - PEAK
+     - Corner
+     - Peaking (ns)
+     - Gain (mV/pe)
+     - Noise (pe rms)
+     - Baseline (V)
+   * - 00
+     - tt
+     - 51.4 / 50.3
+     - 9.88 / 10.11
+     - 0.0275 / 0.0284
+     - 0.494 / 0.531
+   * - 00
+     - ss_cold
+     - 60.9 / 60.3
+     - 9.10 / 9.15
+     - 0.0256 / 0.0265
+     - 0.493 / 0.527
+   * - 00
+     - ff_hot
+     - 43.7 / 42.1
+     - 10.49 / 10.93
+     - 0.0293 / 0.0304
+     - 0.492 / 0.533
+   * - 01
+     - tt
+     - 102.5 / 100.7
+     - 10.28 / 10.23
+     - 0.0178 / 0.0185
+     - 0.481 / 0.583
+   * - 01
+     - ss_cold
+     - 123.2 / 123.5
+     - 9.19 / 9.01
+     - 0.0165 / 0.0173
+     - 0.477 / 0.568
+   * - 01
+     - ff_hot
+     - 85.8 / 82.3
+     - 11.48 / 11.40
+     - 0.0190 / 0.0198
+     - 0.482 / 0.594
+   * - 10
+     - tt
+     - 153.0 / 150.5
+     - 10.32 / 10.14
+     - 0.0178 / 0.0184
+     - 0.475 / 0.599
+   * - 10
+     - ss_cold
+     - 184.5 / 183.9
+     - 9.20 / 8.97
+     - 0.0167 / 0.0176
+     - 0.470 / 0.582
+   * - 10
+     - ff_hot
+     - 126.2 / 122.4
+     - 11.66 / 11.37
+     - 0.0188 / 0.0194
+     - 0.474 / 0.611
+   * - 11
+     - tt
+     - 202.9 / 200.3
+     - 9.55 / 9.33
+     - 0.0186 / 0.0193
+     - 0.475 / 0.599
+   * - 11
+     - ss_cold
+     - 244.6 / 243.8
+     - 8.45 / 8.17
+     - 0.0176 / 0.0186
+     - 0.470 / 0.582
+   * - 11
+     - ff_hot
+     - 166.1 / 162.3
+     - 10.86 / 10.53
+     - 0.0195 / 0.0201
+     - 0.474 / 0.611
+
+Each cell gives trim code 0, then trim code 255, from the peak bench of
+``signoff run signoff/channel.toml`` on commit ba1ef4c (extracted core, the
+other cells from their schematics; noise is an estimate from ``.noise``).
+The peaking time holds its 10 % at tt only. Every time constant of the
+shaper is a poly resistor against a MIM capacitor, and at ss_cold both sit
+high, at ff_hot both low, so each setting peaks about 20 to 23 % late at
+ss_cold and 14 to 19 % early at ff_hot; the project's rows ``peaking_50`` to
+``peaking_200`` stand in the pending list (Known limits). Gain and noise
+hold their rows in every setting. The slow peaking record
+(``doc/peaking.rst``) gives the design, the noise by contributor before and
+after the rework of the shaper, and the low-gain INL in every setting: 0.04
+to 0.30 % at 100, 150 and 200 ns, but 2.4 to 3.0 % at 50 ns, which misses
+the specification's 1.5 % (Known limits).
+
+Calibration injection
+~~~~~~~~~~~~~~~~~~~~~
+
+With CAL_EN high, a 1 pF MIM capacitor joins IN through about 6.4 kohm and
+a series switch, and a fall of CAL_IN injects its charge into the
+preamplifier as a SiPM would: 1 pe for each 44 mV of fall, at the typical
+corner. Hold CAL_IN at a steady level (the benches use 1 V) from a low
+impedance, raise CAL_EN, wait for SLOW to settle, then step CAL_IN down and
+back up with edges of a few hundred picoseconds or slower. With CAL_EN low
+the injector's node sits at the trim buffer's output, the level of IN, so
+enabling and disabling move IN by little; the two switches break before
+they make.
+
+The MIM density spreads over the corners, so the charge per volt is
+0.9996, 1.124 and 0.882 pC/V at tt, ss_cold and ff_hot: use the injector for relative
+checks (the gain ratio of two channels, linearity, a dead channel), not as
+an absolute charge. The specification's threshold search keeps its 0.5 pe
+trials on SiPM charge for that reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 10 10 10 10 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Conditions
+   * - SLOW step on enabling or disabling
+     - 0.027
+     - 0.031
+     - 0.027
+     - pe
+     - at most 0.1 (project row), FINE 8
+   * - TRIG edges on enabling or disabling
+     - 0
+     - 0
+     - 0
+     -
+     - none allowed (project row), FINE 8
+   * - slow-path noise, injector enabled (estimate)
+     - 0.0188
+     - 0.0176
+     - 0.0201
+     - pe rms
+     - at most 0.1 (project row), high gain
+   * - injected charge per volt of CAL_IN fall
+     - 0.9996
+     - 1.1241
+     - 0.8820
+     - pC/V
+     - reported
+   * - SLOW peak of a 44.06 mV fall over a SiPM photoelectron's
+     - 0.997
+     - 1.118
+     - 0.885
+     -
+     - reported, high gain
+   * - leakage into IN, injector disabled
+     -
+     -
+     - 2.8
+     - pA
+     - at most 1000 (project row), at ff_hot only
+   * - dead time between the two switches
+     - 0.76
+     - 1.16
+     - 0.61
+     - ns
+     - gates through 0.3 V, both edges
+
+From the cal and cal_noise benches of ``signoff run signoff/channel.toml``
+on commit ba1ef4c (extracted core, the other cells from their schematics).
+Each step and the noise are the worse of trim codes 0 and 255.
 
 Power pulsing
 ~~~~~~~~~~~~~
 
 PP_EN low turns off the shapers, the fine DAC and the discriminator, and
 cuts every preamplifier branch to a tenth. The bias generator, the trim
-chain and the level shift stay on, so IN keeps its DC level. Standby power
-is 368 uW at 1.8 V, 219 uW at ss_cold and 656 uW at ff_hot. From 20 us
-after PP_EN rises the slow gain is within 0.4 % of its value before
-standby, and IN moves by at most 13.5 mV across the cycle. Take data and
-trigger from 20 us after PP_EN rises.
+chain and the level shift stay on, so IN keeps its DC level. The
+peak-timed trigger's comparator is off with TMODE low, and the injector
+draws nothing. Standby power is 300.8 uW at 1.8 V, 213.6 uW at ss_cold and
+430.9 uW at ff_hot (the power-up bench of ``make datasheet`` on commit
+2b78f4b, with the circuits of ba1ef4c). From 20 us after PP_EN rises the
+slow gain is within 0.14 % of its value before standby, and IN moves by at
+most 13.7 mV across the cycle (the pulsing bench of the sign-off run on
+ba1ef4c). Take data and trigger from 20 us after PP_EN rises.
 
 Results
 -------
 
-The specification's rows, from ``signoff run signoff/channel.toml`` on commit
-b5f26c0. Every bench simulates the drawn core (preamp_ota, preamp_feedback
-and trim_buffer) from its extracted layout and the other blocks from their
-schematics, which the table marks "extracted core". Min and max are taken
-over the three corners (tt; ss at 1.62 V and -20 C; ff at 1.98 V and 70 C),
-or over eight fixed-seed mismatch samples at tt where the row says so.
-Typical is the tt value. The model row compares the Verilog-A slow-path
-model, fitted at each corner, with the transistors. The logic rows come from
-the RTL in Icarus and from the routed logic in OpenROAD, with no process
-corner of the channel.
+The specification's rows, and the project's own rows of the modes, from
+``signoff run signoff/channel.toml`` on commit ba1ef4c, which ended SIGNOFF
+OPEN on the four peaking-time rows alone (Known limits). Every bench
+simulates the drawn core (preamp_ota, preamp_feedback and trim_buffer) from
+its extracted layout and the other blocks from their schematics, which the
+table marks "extracted core". Min and max are taken over the three corners
+(tt; ss at 1.62 V and -20 C; ff at 1.98 V and 70 C), or over eight
+fixed-seed mismatch samples at tt where the row says so. Typical is the tt
+value. The specification's rows are read in the default setting (TMODE 0,
+PEAK 01, CAL_EN 0). The model row compares the Verilog-A slow-path model,
+fitted at each corner, with the transistors. The logic rows come from the
+RTL in Icarus and from the routed logic in OpenROAD, with no process corner
+of the channel.
 
 .. include:: results.rst
+
+The project's own rows, for the modes and the default setting's tighter
+noise, from the same run:
+
+.. include:: results_own.rst
 
 The drawn core's own rows, from ``signoff run signoff/core.toml`` on the same
 commit, hold the preamplifier and the trim buffer on their extracted
@@ -324,32 +534,32 @@ layouts with the loops broken where the channel closes them:
      - From
    * - preamplifier phase margin at high gain, 40 pF source
      - at least 45
-     - 88.52
-     - 93.28
-     - 97.99
+     - 87.53
+     - 92.43
+     - 97.28
      - deg
      - extracted
    * - trim buffer phase margin with its filter as load
      - at least 45
-     - 92.14
-     - 95.51
-     - 98.7
+     - 88.02
+     - 91.38
+     - 94.83
      - deg
      - extracted
 
-The same run extracts 499 fF of wiring on IN and 164 fF on PA, and the
-three drawn cells measure 40124, 37022 and 1537 um2.
+The core bench loads the trim buffer with the disabled calibration injector
+and PA with both shapers' inputs as the channel does. The same run extracts
+499 fF of wiring on IN and 164 fF on PA, and the three drawn cells measure
+40124, 37022 and 1537 um2.
 
 Further figures
 ---------------
 
 These figures are not rows of the specification. They come from
-``make datasheet`` on commit b5f26c0 (the configuration
-``datasheet/datasheet.toml``, with the same extracted core and circuits as
-the results above), at the three corners unless a line says otherwise. The
-high-gain range comes from ``signoff sim datasheet/datasheet.toml hg_range
---corner tt,ss_cold,ff_hot`` on commit 7785dd8, the same circuits with the
-range measured as below.
+``make datasheet`` on commit 2b78f4b (the configuration
+``datasheet/datasheet.toml``, with the circuits of ba1ef4c: the same
+extracted core and schematics as the results above), at the three corners
+unless a line says otherwise, in the default setting.
 
 .. list-table::
    :header-rows: 1
@@ -362,61 +572,61 @@ range measured as below.
      - Unit
      - Conditions
    * - FAST peak a photoelectron
-     - 40.65
-     - 43.15
-     - 44.67
+     - 39.12
+     - 41.52
+     - 43.19
      - mV
      - high gain, trim code 0 at tt, both codes for min and max
    * - fast-path noise at FAST (estimate)
-     - 0.0430
-     - 0.0470
-     - 0.0510
+     - 0.0431
+     - 0.0469
+     - 0.0508
      - pe rms
      - worse of trim codes 0 and 255
    * - noise-trigger rate at 0.5 pe (estimate)
-     - 5e-22
-     - 3e-17
-     - 2e-13
+     - 6e-22
+     - 2e-17
+     - 1e-13
      - Hz
      - Rice's formula, electronics only
    * - high-gain range, trim code 0
-     - 26.3
-     - 33.5
-     - 39.3
+     - 20.4
+     - 20.7
+     - 21.3
      - pe
      - INL within 1 % up to it
    * - high-gain range, trim code 255
-     - 15.1
-     - 20.7
-     - 21.5
+     - 6.8
+     - 6.8
+     - 12.0
      - pe
-     - INL within 1 % up to it
+     - INL within 1 % up to it (Known limits)
    * - end of the supply ramp to IN within 1 mV
-     - 112.6
+     - 113.2
      - 139.5
      - 166.8
      - us
      - 1 us ramp, trim code 128
    * - end of the supply ramp to the last TRIG edge
-     - 1.58
-     - 1.58
-     - 5.93
+     - 2.08
+     - 3.00
+     - 6.25
      - us
      - 1 us ramp, FINE 8
    * - active power, settled
-     - 2.00
-     - 2.96
-     - 4.40
+     - 1.853
+     - 2.684
+     - 3.872
      - mW
      - at rest, trim code 128, FINE 8
    * - standby power
-     - 218.9
-     - 368.1
-     - 655.6
+     - 213.6
+     - 300.8
+     - 430.9
      - uW
      - PP_EN low, 90 us after it falls
    * - largest SiPM DC current for a low-gain range to 200 pe
-     - 2.96
+     - 3.07
      -
      -
      - uA
@@ -424,11 +634,9 @@ range measured as below.
 
 Min and max are the lowest and highest of the three corners, so power is
 lowest at ss_cold (1.62 V) and highest at ff_hot (1.98 V). The settled
-active power at tt, 2.96 mW, is higher than the specification row's
-2.91 mW, which the channel bench takes as the mean from the end of the
-search to the end of its run, 25 to 33 us after the supply ramp, while IN
-still lies about 50 mV below its final level. Both meet the specification's
-3 mW at tt.
+active power is the specification row's figure: the channel bench reads it
+from a second run that starts at the settled operating point, and the
+power-up bench reads the same 2.684 mW at tt once IN has settled.
 
 The fast-path noise is the rms of the ``.noise`` spectrum at FAST, with
 every device of the channel and the SiPM model, over the FAST peak of one
@@ -447,11 +655,142 @@ threshold at the sensor's dark-count rate, which is far higher.
 
 The high-gain range is the largest charge up to which the slow peaks stay
 within 1 % of their best-fit line, measured as the specification measures
-low-gain INL. Beyond it PA reaches the top of its swing. The
-largest DC current is the SiPM current, at ss_cold and trim code 255, for
-which the low-gain INL from 1 to 200 pe still meets the specification's
-1.5 %: the current flows through Rf and lifts PA's rest level by about
-115 mV a microampere.
+low-gain INL. At both trim codes the slow shaper's input buffer limits it
+before PA does, most at trim code 255 (Known limits). The largest DC current is the SiPM current, at ss_cold and trim
+code 255, for which the low-gain INL from 1 to 200 pe still meets the
+specification's 1.5 %: the current flows through Rf and lifts PA's rest
+level by about 115 mV a microampere.
+
+Power and block currents
+------------------------
+
+Active power in each mode, and the supply current of each block in the
+default setting, from the power bench of ``signoff run
+signoff/channel.toml`` on commit ba1ef4c at tt (extracted core, the other
+cells from their schematics). The bench puts a sense source in each
+block's supply and reads an operating point at trim code 128 and FINE 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 16
+
+   * - Setting
+     - Power (mW)
+     - Limit (mW)
+   * - default (TMODE 0, PEAK 01, CAL_EN 0)
+     - 2.684
+     - 3 (specification); aim 2.7
+   * - peak-timed trigger (TMODE 1)
+     - 2.751
+     - 3
+   * - 50 ns peaking (PEAK 00)
+     - 2.685
+     - 3
+   * - 150 ns peaking (PEAK 10)
+     - 2.684
+     - 3
+   * - 200 ns peaking (PEAK 11)
+     - 2.684
+     - 3
+   * - injector enabled (CAL_EN 1)
+     - 2.684
+     - 3
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 44
+
+   * - Block
+     - Current (uA)
+     - What it feeds
+   * - preamp_ota
+     - 869.4
+     - the preamplifier: input pair, folding branches and output stage
+   * - fast_shaper
+     - 343.2
+     - the CR-RC fast shaper and its output stage, FAST
+   * - slow_shaper
+     - 114.9
+     - the pole-zero buffer, the Sallen-Key stage and the follower at SLOW
+   * - discriminator
+     - 65.8
+     - preamplifier, comparator, second stage and output inverters
+   * - bias_gen
+     - 38.8
+     - the reference and its mirrors (41.3 with TMODE high)
+   * - trim_buffer
+     - 34.2
+     - the follower that drives REF through the trim filter
+   * - fine_dac
+     - 20.0
+     - the reference loop and the resistor ladder of VT
+   * - preamp_feedback
+     - 3.4
+     - the level shift of the feedback network
+   * - trim_string
+     - 1.5
+     - the 256-tap divider of VDD
+   * - zero_cross
+     - 0.0
+     - 34.4 with TMODE high
+   * - cal_inject
+     - 0.0
+     - switches only
+   * - all
+     - 1491.2
+     - 2.684 mW at 1.8 V
+
+The preamplifier takes more than half of the channel's current, most of it
+in its input pair and folding branches, which set the slow path's noise.
+The fast shaper's current sets FAST's edges, which set the walk of both
+triggers. The peak-timed trigger's comparator draws its current only with
+TMODE high, and the injector draws none.
+
+Noise by contributor
+--------------------
+
+Shares of the slow path's output noise power at high gain, trim code 0 and
+tt in the default setting, from the noise_sources bench of ``make
+datasheet`` on commit 2b78f4b (extracted core, every device of the channel
+and the SiPM model; ``.noise`` with every device's contribution saved).
+The total is 182.4 uV rms at SLOW, about 0.018 pe for the 10.3 mV a
+photoelectron that the peak bench reads at the same code and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 44
+
+   * - Block
+     - Share (%)
+     - Largest devices
+   * - preamp_ota
+     - 60.3
+     - folding sinks X5 and X6 (L 3 um) 44.3 %, input pair X1 and X2 9.6 %
+   * - slow_shaper
+     - 18.9
+     - R1 4.6 %, RB0 2.5 %, RPZ 2.4 %, follower load MNB4 1.7 %
+   * - preamp_feedback
+     - 9.8
+     - the level shift's sinks X35 and X3 5.7 %, its gate device X36 2.4 %
+   * - SiPM model (bench)
+     - 6.7
+     - the quench resistors
+   * - bias_gen
+     - 3.6
+     - the reference's MN1 and MP1 2.2 %
+   * - trim_filter
+     - 0.6
+     - its resistor
+   * - every other cell
+     - under 0.1
+     -
+
+The slow shaper's own resistors and follower gave almost two thirds of the
+slow-path noise power before its rework for the modes (250 uV rms at SLOW
+on the noise bench at tt on commit 7ed212a, from the design review of the
+modes); they now give under a fifth, below the preamplifier, whose folding
+sinks set the limit. Noise figures are
+estimates from ``.noise``.
 
 Slow-path model
 ---------------
@@ -469,7 +808,8 @@ compression. With 10 pe pulses every 500 ns the slow peak stands 1.2 % high
 at tt (2.9 % at ss_cold) on the tail of the previous pulse, and 12 % at
 250 ns, so allow about 1 us between hits at high gain where 1 % matters.
 Both are model figures from ``make model-linearity model-train`` on commit
-52f6a6a.
+52f6a6a, before the slow shaper's rework and the model's output pole, and
+have not been made again since.
 
 Plots
 -----
@@ -480,17 +820,17 @@ runs that each caption names.
 .. figure:: plots/pulses.png
 
    Slow pulses of 1, 3 and 10 pe at high gain and trim code 128, at the
-   three corners (extracted core, ``make datasheet`` on commit b5f26c0).
+   three corners (extracted core, ``make datasheet`` on commit 2b78f4b).
 
 .. figure:: plots/linearity.png
 
    Low-gain slow peaks from 1 to 200 pe at trim code 0, and their distance
-   from the fitted line (extracted core, the sign-off run on b5f26c0).
+   from the fitted line (extracted core, the sign-off run on ba1ef4c).
 
 .. figure:: plots/trim.png
 
    Trim DAC transfer to the preamplifier reference (schematic trim chain
-   with the extracted trim buffer, the sign-off run on b5f26c0).
+   with the extracted trim buffer, the sign-off run on ba1ef4c).
 
 .. figure:: plots/threshold.png
 
@@ -498,24 +838,24 @@ runs that each caption names.
    placed on the line through the thresholds of codes 0 and 15 found by
    charge bisection; the points are bisected thresholds, and the ring marks
    the code that the search found (extracted core, the sign-off run on
-   b5f26c0).
+   ba1ef4c).
 
 .. figure:: plots/noise.png
 
    Slow-path output noise density at high gain and trim code 0, estimate
-   from ``.noise`` (extracted core, the sign-off run on b5f26c0).
+   from ``.noise`` (extracted core, the sign-off run on ba1ef4c).
 
 .. figure:: plots/core.png
 
    The drawn core from its GDS: preamp_ota, preamp_feedback and trim_buffer
-   (``make layout`` on b5f26c0).
+   (``make layout`` on ba1ef4c, the layout unchanged since b5f26c0).
 
 Changes from SPIROC
 -------------------
 
 The channel follows the SPIROC analogue core (SPIROC, a dedicated very
 front-end chip for an ILC prototype hadronic calorimeter with SiPM readout,
-section I.C) with three changes.
+section I.C) with three changes, and adds its modes.
 
 The bias trim spans about 0.5 V in place of the 4 V of SPIROC's 8-bit input
 DAC (section II.A). On a 1.8 V supply the preamplifier input cannot swing
@@ -528,6 +868,14 @@ takes most of the channel's power, so a second one would break the 3 mW
 budget. Cf of 1 pF and 21 pF, switched by GAIN, give the two ranges one at a
 time, and the slow shaper's pole-zero network switches with them.
 
+The modes follow SPIROC where it offers the same choice. Its slow shapers
+are variable from 50 to 175 ns (section I.C); here PEAK selects 50, 100,
+150 or 200 ns. Its charge measurements are made with injected charge
+(section II.C); here the injector puts a charge into IN through CAL_EN and
+CAL_IN. SPIROC times each hit by storing a 300 ns ramp when its trigger
+fires (section I.C), and a leading-edge trigger moves that time with the
+charge; the peak-timed trigger gives a time mark that barely moves.
+
 There is no analogue memory and no ADC. SPIROC stores charge and time in
 16-deep switched-capacitor arrays and digitises them with a 12-bit Wilkinson
 ADC (sections I.C and I.D). Here SLOW is an analogue output for the system
@@ -536,18 +884,47 @@ to sample.
 Known limits
 ------------
 
-With TMODE low, time walk from 1 to 10 pe at high gain is 8.03 ns at tt
-(7.22 to 9.02 ns over the corners), above the specification's stretch goal
-of 6 ns, which the peak-timed trigger (TMODE high) meets. Three
-attempts on the preamplifier before layout and three on the fast shaper and
-the discriminator after it are recorded with the design failures. What is
-left is set mostly by the edge of PA, which the fast shaper can only
-follow: a numerical estimate with an ideal comparator behind the same
-shaper, on the probed PA edge, still gives 5.3 ns (design failures
-record).
+With TMODE low, time walk from 1 to 10 pe at high gain is 8.88 ns at tt
+(8.00 to 10.00 ns over the corners), above the specification's stretch goal
+of 6 ns, which the peak-timed trigger (TMODE high) meets with 0.13 to
+0.70 ns. Three attempts on the preamplifier before layout and three on the
+fast shaper and the discriminator after it are recorded with the design
+failures. What is left is set mostly by the edge of PA, which the fast
+shaper can only follow: a numerical estimate with an ideal comparator
+behind the same shaper, on the probed PA edge, still gives 5.3 ns (design
+failures record).
 
-The high-gain range is small (15 to 39 pe) because PA carries 44 mV a
-photoelectron in high gain. Use low gain for larger signals.
+The slow peaking time holds its 10 % in every setting at tt only: each
+setting peaks 20 to 23 % late at ss_cold and 14 to 19 % early at ff_hot
+(123.5 and 82.3 ns in the default setting), because every time constant of
+the shaper is a poly resistor against a MIM capacitor and both move the
+same way at those corners. Three attempts are recorded with the design
+failures, and the four rows ``peaking_50`` to ``peaking_200`` stand in
+the pending list with these figures. Gain and noise, which the
+specification holds, are met in every setting at every corner.
 
-The trim span falls to about 0.459 V at ff, 1.62 V and 70 C, which still
-meets the specification's 0.45 V (the crossings record).
+At 50 ns peaking the low-gain INL from 1 to 200 pe is 2.4 to 3.0 % over
+the corners (``make inl-peak`` on commit 96b4906), above the
+specification's 1.5 %, which holds in the default setting; its cause was
+not traced. Use 100 ns or longer for low-gain measurements.
+
+In the 150 and 200 ns settings SLOW's baseline reaches 0.611 V at ff_hot
+and trim code 255, above the 0.6 V that the project's reported row aims
+at.
+
+The high-gain range fell with the reworked slow shaper: 20.4 to 21.3 pe at
+trim code 0 but 6.8 pe at tt, 8.4 pe at ss_cold and 12.0 pe at ff_hot at
+trim code 255, against 15 to 21 pe there before. The shaper's pole-zero
+node rests higher at high trim codes, and on large charges its input
+buffer first slews (10 pe peaks 9 % high at tt) and then runs out of input
+range (20 pe 20 % low). One attempt (a smaller Miller capacitor) is in the
+design failures record; the buffer is to be reworked before the slow
+shaper is drawn. Use low gain above about 7 pe at high trim codes.
+
+The trim span falls to 0.4749 V at ss, 1.62 V and 70 C and to 0.4764 V at
+ff, 1.62 V and 70 C, which keep 5.5 and 5.9 % above the specification's
+0.45 V (``make crossings`` on commit 96b4906, the crossings record).
+
+The long records of the slow-path model (linearity to 200 pe and pulse
+trains) were made before the slow shaper's rework and have not been made
+again since.

@@ -338,9 +338,14 @@ Review of the first landing
        the schematics connected every pin by label.
      - minor
      - The comment reads 1/70, the README names one run, the wire loads are
-       parasitic capacitor symbols, the block benches are gone, and new
-       and reworked schematics draw their wires.
-     - Reading the files.
+       parasitic capacitor symbols, the block benches are gone, and the
+       new or reworked cells (zero_cross, cal_inject, slow_shaper) draw
+       their wires along the signal path. Cells changed only in a size or
+       by one output (bias_gen, discriminator, trim_string) still connect
+       by label.
+     - No bench: the schematics' comments and parasitic symbols, the
+       README and the removed folder stand as they are. The netlists of
+       the reworked cells come from ``make netlists`` in every CI run.
    * - 30
      - ``make channel`` ran for about 9 minutes and printed only its two
        figures.
@@ -349,3 +354,13 @@ Review of the first landing
        trigger delay and slow peak, and draws a picture of the run beside
        its log.
      - Running ``make channel``.
+   * - 31
+     - After the slow shaper's rework, the high-gain range at trim code
+       255 fell to 6.8 pe at tt (12.0 pe at ff_hot), against 15 to 21 pe
+       before: the input buffer slews and then leaves its input range as
+       the pole-zero node passes 1 V.
+     - serious
+     - None in this landing: one attempt is recorded with the design
+       failures, and the buffer is to be reworked before the slow shaper
+       is drawn. The datasheet gives the range and the limit.
+     - The hg_range figure of ``make datasheet`` (outside CI, no row).

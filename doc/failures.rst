@@ -439,6 +439,25 @@ named, on probe decks outside the project unless a bench is named.
        second stage at half their current, 2.688 mW at tt with walk
        8.58 ns at tt but 9.95 ns at ss_cold (``signoff sim`` of gain,
        walk, noise, power and threshold on 660fa86 with each change).
+       Attempt 3, kept: with the reworked slow shaper, attempt 1 read
+       0.02002 pe of default-mode noise at ff_hot against the project's
+       0.02, so the reference went back to 9 uA (MPAS 16 units), which
+       alone gave 0.01984 pe and 2.728 mW. The discriminator's comparator
+       and second stage at half their current (MT3 W 6 um, MP6 W 5 um)
+       bring power to 2.684 mW at the same noise (``signoff sim`` of noise
+       and power at tt and ff_hot on copies of bbb5c8d). The leading-edge
+       walk, now a reported row, reads 8.88 ns at tt (8.00 to 10.00 ns) on the
+       sign-off run of ba1ef4c.
+   * - CI on 22143db ended SIGNOFF FAIL: model_agreement gave no value,
+       and the planted fault on it could catch nothing.
+     - The peak-timed trigger added an output, IB_ZC, to bias_gen. The
+       channel, stability and start-up decks took it, but the model and
+       trim benches, which build their own chains, still named seven
+       ports, and ngspice stopped on the incomplete instance.
+     - Both benches tie IB_ZC to ground with the other unused outputs; a
+       search for every instance of each changed cell follows each merge.
+       model_agreement 0.441 % at tt (``signoff sim`` of model on
+       bbb5c8d).
 
 Calibration injector
 --------------------
@@ -633,3 +652,54 @@ None of the three brings a setting within 10 % at ss_cold or ff_hot. The
 best figures are those of attempt 1, which is the design. The rows
 ``peaking_50`` to ``peaking_200`` stand in the pending list with these
 figures.
+
+High-gain range after the slow-shaper rework
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The high-gain range (slow peaks within 1 % of their line) fell
+       from 15.1 to 21.5 pe at trim code 255 (``make datasheet`` on
+       b5f26c0) to 6.8 pe at tt, 8.4 pe at ss_cold and 12.0 pe at ff_hot
+       (``make datasheet`` on 2b78f4b, the circuits of ba1ef4c); at trim
+       code 0 it holds 20.4 to 21.3 pe. At trim code 255 and tt, 10 pe
+       peaks 9 % high and 20 pe 20 % low.
+     - The pole-zero node X rests at 0.35 PA plus 0.65 VTH, 0.64 V at
+       trim code 255, and follows PA's edge. At 25 pe it reaches 1.0 V:
+       the input buffer's first stage slews (its output falls to 0.06 V,
+       20 uA into the 0.8 pF Miller capacitor), which overshoots at
+       10 pe, and near 1 V its PMOS pair runs out of common-mode range,
+       which compresses above 15 pe (node probe of the hg_range deck at
+       tt, outside the project).
+     - Not mended in this issue. Attempt 1: the Miller capacitor at
+       0.4 pF makes 10 pe linear (9.75 against 9.71 mV/pe at 1 pe) but
+       leaves 15 pe 6 % and 20 pe 23 % low (same probe). The remedy is a
+       buffer whose input range reaches above 1.2 V, or a lower rest
+       level at X, with its slew rate set for 40 pe; it is listed in
+       the datasheet's known limits and stands open for the slow
+       shaper's layout.
+
+Low-gain linearity at 50 ns peaking
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Low-gain INL from 1 to 200 pe at PEAK 00 is 2.746 % at tt, 2.437 %
+       at ss_cold and 2.982 % at ff_hot, against the specification's
+       1.5 % (``make inl-peak`` on 96b4906). The other settings read
+       0.04 to 0.30 %.
+     - Not traced. The 50 ns setting's 17 ns pole-zero pole gives the
+       pole-zero node its fastest edge, and the input buffer slews on
+       large edges there (high-gain range, above).
+     - None in this landing. The make target keeps the miss; the
+       datasheet tells users to take low-gain data at 100 ns or longer.

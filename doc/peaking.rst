@@ -77,9 +77,10 @@ stages and 65 uA in the follower.
 Results
 -------
 
-From the peak bench (``signoff sim signoff/channel.toml peak``) on commit
-339cec4, the slow shaper from its schematic and the drawn core from its
-extraction. Each cell gives trim code 0, then trim code 255. Noise is an
+From the peak bench of ``signoff run signoff/channel.toml`` on commit
+ba1ef4c, the slow shaper from its schematic and the drawn core from its
+extraction, with the preamplifier's reference at 9 uA (design failures
+record). Each cell gives trim code 0, then trim code 255. Noise is an
 estimate from ``.noise``.
 
 .. list-table::
@@ -94,87 +95,89 @@ estimate from ``.noise``.
      - Baseline (V)
    * - 00
      - tt
-     - 50.0 / 49.0
-     - 10.13 / 10.33
-     - 0.0269 / 0.0277
-     - 0.494 / 0.530
+     - 51.4 / 50.3
+     - 9.88 / 10.11
+     - 0.0275 / 0.0284
+     - 0.494 / 0.531
    * - 00
      - ss_cold
-     - 59.3 / 58.8
-     - 9.33 / 9.37
-     - 0.0250 / 0.0259
+     - 60.9 / 60.3
+     - 9.10 / 9.15
+     - 0.0256 / 0.0265
      - 0.493 / 0.527
    * - 00
      - ff_hot
-     - 42.6 / 41.1
-     - 10.77 / 11.17
-     - 0.0287 / 0.0297
-     - 0.492 / 0.532
+     - 43.7 / 42.1
+     - 10.49 / 10.93
+     - 0.0293 / 0.0304
+     - 0.492 / 0.533
    * - 01
      - tt
-     - 100.4 / 98.9
-     - 10.34 / 10.29
-     - 0.0175 / 0.0182
-     - 0.482 / 0.581
+     - 102.5 / 100.7
+     - 10.28 / 10.23
+     - 0.0178 / 0.0185
+     - 0.481 / 0.583
    * - 01
      - ss_cold
-     - 120.8 / 121.2
-     - 9.24 / 9.07
-     - 0.0162 / 0.0170
-     - 0.478 / 0.569
+     - 123.2 / 123.5
+     - 9.19 / 9.01
+     - 0.0165 / 0.0173
+     - 0.477 / 0.568
    * - 01
      - ff_hot
-     - 83.8 / 80.8
-     - 11.56 / 11.47
-     - 0.0188 / 0.0195
-     - 0.483 / 0.591
+     - 85.8 / 82.3
+     - 11.48 / 11.40
+     - 0.0190 / 0.0198
+     - 0.482 / 0.594
    * - 10
      - tt
-     - 150.7 / 148.6
-     - 10.33 / 10.16
-     - 0.0176 / 0.0182
-     - 0.476 / 0.597
+     - 153.0 / 150.5
+     - 10.32 / 10.14
+     - 0.0178 / 0.0184
+     - 0.475 / 0.599
    * - 10
      - ss_cold
-     - 182.0 / 181.6
-     - 9.21 / 8.98
-     - 0.0166 / 0.0173
-     - 0.471 / 0.583
+     - 184.5 / 183.9
+     - 9.20 / 8.97
+     - 0.0167 / 0.0176
+     - 0.470 / 0.582
    * - 10
      - ff_hot
-     - 124.1 / 120.8
-     - 11.66 / 11.40
-     - 0.0187 / 0.0192
-     - 0.476 / 0.608
+     - 126.2 / 122.4
+     - 11.66 / 11.37
+     - 0.0188 / 0.0194
+     - 0.474 / 0.611
    * - 11
      - tt
-     - 200.6 / 198.5
-     - 9.54 / 9.33
-     - 0.0185 / 0.0192
-     - 0.476 / 0.597
+     - 202.9 / 200.3
+     - 9.55 / 9.33
+     - 0.0186 / 0.0193
+     - 0.475 / 0.599
    * - 11
      - ss_cold
-     - 242.2 / 241.6
-     - 8.44 / 8.17
-     - 0.0175 / 0.0184
-     - 0.471 / 0.583
+     - 244.6 / 243.8
+     - 8.45 / 8.17
+     - 0.0176 / 0.0186
+     - 0.470 / 0.582
    * - 11
      - ff_hot
-     - 164.1 / 160.8
-     - 10.83 / 10.53
-     - 0.0194 / 0.0200
-     - 0.476 / 0.608
+     - 166.1 / 162.3
+     - 10.86 / 10.53
+     - 0.0195 / 0.0201
+     - 0.474 / 0.611
 
 The peaking time holds its 10 % at tt only. Every time constant of the
 shaper is a res_high_po resistor against a MIM capacitor, and at ss_cold
-both sit high (at ff_hot both low), so each setting peaks about 22 % late at
-ss_cold and 19 % early at ff_hot. The design failures record gives the three
-attempts. SLOW's baseline reaches 0.608 V at ff_hot and trim code 255 in the
-150 and 200 ns settings, as the default setting did before the modes.
+both sit high (at ff_hot both low), so each setting peaks 20 to 23 % late
+at ss_cold and 14 to 19 % early at ff_hot. The design failures record gives
+the three attempts. SLOW's baseline reaches 0.611 V at ff_hot and trim code
+255 in the 150 and 200 ns settings, as the default setting did before the
+modes.
 
-On the noise bench, the default setting reads 0.0182 pe at tt, 0.0170 pe at
-ss_cold and 0.0195 pe at ff_hot (commit 339cec4), against 0.0257, 0.0247
-and 0.0264 pe before. Shares of the output noise power at tt and trim code
+On the noise bench, the default setting reads 0.0185 pe at tt, 0.0173 pe at
+ss_cold and 0.0198 pe at ff_hot (sign-off run of ba1ef4c), against 0.0257,
+0.0247 and 0.0264 pe before the rework (0.0182, 0.0170 and 0.0195 pe on
+commit 339cec4, with the preamplifier's reference at 10 uA). Shares of the output noise power at tt and trim code
 0, from ``noise ... 1`` with ``save all`` on the noise bench's deck, are
 below: 250 uV for 9.98 mV a pe before (commit da6e176), 181 uV for
 10.34 mV a pe after (commit 339cec4).
@@ -213,9 +216,10 @@ as the peaking time falls, which is why ff_hot, where the default setting
 peaks at 81 ns, reads highest.
 
 The phase margins of the slow shaper's two loops in every setting, from the
-stability bench on commit 339cec4, are at least 75.9 degrees for the
-follower and 65.1 degrees for the buffer (ff_hot). The Verilog-A model
-agrees with the transistors within 1.9 % (model bench, the three corners).
+stability bench of the sign-off run of ba1ef4c, are at least 75.85 degrees
+for the follower and 65.1 degrees for the buffer (ff_hot). The Verilog-A
+model agrees with the transistors within 0.50 to 1.88 % over the three
+corners (model bench, same run).
 
 Low-gain linearity in every setting
 -----------------------------------
@@ -223,4 +227,43 @@ Low-gain linearity in every setting
 ``make inl-peak`` runs the inl bench with PEAK looped, at the three corners,
 outside CI.
 
-INL_PEAK_TABLE
+From ``make inl-peak`` on commit 96b4906 (the circuits of ba1ef4c): the
+low-gain INL from 1 to 200 pe, worse of trim codes 0 and 255, against the
+specification's 1.5 %, which its row holds in the default setting only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - PEAK
+     - tt (%)
+     - ss_cold (%)
+     - ff_hot (%)
+     - 200 pe peak at tt (mV)
+   * - 00 (50 ns)
+     - 2.746
+     - 2.437
+     - 2.982
+     - 137.8
+   * - 01 (100 ns)
+     - 0.298
+     - 0.251
+     - 0.294
+     - 98.3
+   * - 10 (150 ns)
+     - 0.058
+     - 0.043
+     - 0.074
+     - 99.1
+   * - 11 (200 ns)
+     - 0.161
+     - 0.203
+     - 0.110
+     - 93.3
+
+The 50 ns setting misses 1.5 % at every corner. It is kept as a recorded
+failure: its cause was not traced in this landing. The slow shaper's input
+buffer, which slews on fast, large edges at the pole-zero node and limits
+the high-gain range (design failures record), is the first suspect, since
+the 50 ns setting's pole-zero pole of 17 ns gives that node its fastest
+edge. Use the 100 to 200 ns settings where low-gain linearity matters.

@@ -23,21 +23,43 @@ threshold is trimmed to 0.5 photoelectron (pe) by a small search logic.
 ## Results
 
 The user guide and datasheet is [doc/datasheet.rst](doc/datasheet.rst): the
-ports, how the channel is operated, the table of every row of the
-specification from a named `signoff run`, further figures that a SiPM front
-end's user expects, and plots of the main curves and of the drawn core.
+ports, how the channel and its modes are operated, the table of every row of
+the specification and of the project's own rows from a named `signoff run`,
+further figures that a SiPM front end's user expects, the power of each
+block and mode, the noise by contributor, and plots of the main curves and
+of the drawn core.
 
-The last `signoff run` of both configurations, on commit b5f26c0, ended
-SIGNOFF PASS. Every row of the specification is met, the transistor rows at
-every corner and mismatch sample with the drawn core simulated from its
-extracted layout and the other blocks from their schematics: active power 2.91 mW at tt, slow-path noise at most 0.026 pe, high-gain
-gain 8.72 to 10.78 mV/pe, low-gain INL at most 0.78 %, trim span at least
-0.477 V, trimmed threshold within 0.039 pe of 0.5 pe, the Verilog-A model
-within 1.9 % of the transistors, and the search logic's bench, reset test
-and routed flow clean (setup slack 8.65 ns, hold slack 0.143 ns). The four
-planted faults (two in circuits, one in the layout, one in the logic) are
-caught. The stretch row of time walk, which gates nothing, is missed at
-7.95 ns at tt (7.38 to 8.93 ns), against 6 ns.
+The last `signoff run` of both configurations, on commit ba1ef4c, ended
+SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the channel, open
+on the four rows of the slow peaking time alone. Every row of the specification is met in the default setting,
+the transistor rows at every corner and mismatch sample with the drawn core
+simulated from its extracted layout and the other blocks from their
+schematics: active power 2.684 mW at tt, slow-path noise at most 0.020 pe,
+high-gain gain 9.01 to 11.48 mV/pe, low-gain INL at most 0.30 %, trim span
+at least 0.477 V, trimmed threshold within 0.054 pe of 0.5 pe, the Verilog-A
+model within 1.9 % of the transistors, and the search logic's bench, reset
+test and routed flow clean (setup slack 8.65 ns, hold slack 0.143 ns). The
+stretch row of time walk reads the peak-timed trigger and is met with 0.13
+to 0.70 ns; the leading-edge walk is 8.00 to 10.00 ns. The five planted faults (three in circuits,
+one in the layout, one in the logic) are caught.
+
+## Modes
+
+Three modes extend the channel, each with rows of the project's own in
+`signoff/channel.toml` on short benches; the specification's rows are read
+in the default setting (TMODE 0, PEAK 01, CAL_EN 0).
+
+| Mode | Ports | Cell | Figures (same run) |
+|---|---|---|---|
+| peak-timed trigger | TMODE | `zero_cross` | walk 0.13 to 0.70 ns (leading edge 8.00 to 10.00 ns), threshold within 0.050 pe after the search, 2.751 mW at tt |
+| slow peaking 50, 100, 150, 200 ns | PEAK1, PEAK0 | `slow_shaper` | gain 8.17 to 11.66 mV/pe and noise at most 0.030 pe in every setting; peaking within 10 % at tt only (20 to 23 % late at ss_cold, 14 to 19 % early at ff_hot) |
+| calibration injection | CAL_EN, CAL_IN | `cal_inject` | steps at most 0.031 pe with no TRIG edge, 0.882 to 1.124 pC/V, noise at most 0.020 pe enabled, 2.8 pA into IN at ff_hot |
+
+Active power is 2.684 mW at tt in the default setting, under the aim of
+2.7 mW, 2.751 mW with TMODE high, and within 1 uW of the default in the
+other settings. What is not met stands in
+`signoff/pending`: the four rows of the slow peaking time, with their best
+figures and three recorded attempts.
 
 ## Drawn core
 
@@ -66,7 +88,7 @@ folding node (123 fF) and the pair's tail (115 fF), where the IN strip runs
 between the pair's rows, and to clg (95 fF), the node below the Cf_LG array,
 which sits at IN in high gain. PA carries 164 fF, about a tenth of its load,
 which is mostly the two shaper inputs and Cf_HG. Both figures are from the
-`signoff run` of `signoff/core.toml` on commit d45e2e2.
+`signoff run` of `signoff/core.toml` on commit ba1ef4c.
 
 The benches simulate the cells as extracted by `layout/extract.tcl`
 (`make pex`), a Magic extraction that merges parallel fingers into one
@@ -77,8 +99,12 @@ the OTA, the same as Magic's finger-by-finger extraction.
 
 ## Commands
 
-Run the main job, the whole channel at the typical corner with its
-threshold search and pulses, which prints its figures:
+Run the main job, the whole channel at the typical corner from its supply
+ramp through its threshold search to pulses of 1, 3 and 10 pe. It says how
+long it takes (about 12 minutes on one core), then prints the code that the
+search found, when each charge triggers, each slow peak, the errors and the
+active power, and draws SLOW, FAST and TRIG around the pulses and FINE
+through the search in `build/channel/spec/channel/tt/channel.png`:
 
     make channel
 
@@ -121,8 +147,8 @@ high) over eight mismatch samples at tt, outside CI (results in
 
     make threshold-tmode
 
-Run the datasheet's further figures, outside CI, then make its plots from
-that run and the last `signoff run` of the channel (gnuplot is installed
+Run the datasheet's further figures and the slow-path noise by
+contributor, outside CI, then make its plots from that run and the last `signoff run` of the channel (gnuplot is installed
 from Debian's packages if it is missing):
 
     make datasheet
@@ -155,7 +181,7 @@ datasheet.
 | `rtl/` | the search logic and its d_cosim wrapper |
 | `benches/` | ngspice decks, their Tcl post-processing, the SiPM model and the threshold bench |
 | `benches/logic/` | the search logic's bench around a fast-path model, and its reset test |
-| `tcl/` | the measurement library, the model's parameter fit, the datasheet measurements and the logic and flow readers |
+| `tcl/` | the measurement library, the model's parameter fit, the datasheet measurements, the logic and flow readers, and the supply rewrite of the power bench |
 | `model/` | the Verilog-A model of the slow path |
 | `flow/` | the OpenROAD flow of the search logic: its script, settings and constraints |
 | `datasheet/` | the configuration and benches of the datasheet's further figures |
