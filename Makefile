@@ -128,7 +128,7 @@ signoff: all
 CROSSINGS := ff_low_supply,ss_hot,ss_passives_low,ff_passives_high
 
 crossings: all
-	signoff sim crossings/crossings.toml startup stability trim gain walk noise threshold \
+	signoff sim crossings/crossings.toml startup stability stability_peak trim gain walk noise threshold \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # The threshold search and bisection with TMODE high over the eight mismatch

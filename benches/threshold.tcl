@@ -74,7 +74,7 @@ bfine1 fine1 0 v = v(search) * v(s1) + (1 - v(search)) * v(code1)
 bfine0 fine0 0 v = v(search) * v(s0) + (1 - v(search)) * v(code0)
 
 xcal cal cal_stair cal_charge
-vcharge charge 0 pwl(0 0 100n 0 100.5n 1)
+vcharge charge 0 pwl(0 0 40n 0 40.5n 1)
 bfire fire 0 v = v(cal_stair) + v(npe) * v(charge)
 .end"
 close $channel
@@ -141,9 +141,9 @@ send "save v(trig) v(done) v(s3) v(s2) v(s1) v(s0) v(xfix.xchan.fast) v(xfix.xch
 proc trial {code charge} {
     global vdd
     setup search 0 code $code npe $charge
-    send "tran 1n 250n 0 1n"
-    set before [value [send "meas tran before max v(trig) from=50n to=100n"] before]
-    set after [value [send "meas tran after max v(trig) from=100n to=250n"] after]
+    send "tran 1n 190n 0 1n"
+    set before [value [send "meas tran before max v(trig) from=20n to=40n"] before]
+    set after [value [send "meas tran after max v(trig) from=40n to=190n"] after]
     if {$before > $vdd / 2} {
         return high
     }
@@ -180,9 +180,9 @@ foreach trim $trims {
 
     # signal at FAST for one photoelectron
     setup search 0 code 15 npe 1
-    send "tran 0.5n 300n 0 0.5n"
-    set base [value [send "meas tran base avg v(xfix.xchan.fast) from=50n to=100n"] base]
-    set top [value [send "meas tran top max v(xfix.xchan.fast) from=100n to=300n"] top]
+    send "tran 0.5n 240n 0 0.5n"
+    set base [value [send "meas tran base avg v(xfix.xchan.fast) from=20n to=40n"] base]
+    set top [value [send "meas tran top max v(xfix.xchan.fast) from=40n to=240n"] top]
     set mv_per_pe [expr {1e3 * ($top - $base)}]
     puts "threshold: trim $trim, FAST [format %.2f $mv_per_pe] mV a pe"
 

@@ -6,12 +6,18 @@ proc margin {loop code level} {
     measure::margin_from_files [file join $::env(SIGNOFF_DIR) loop_${loop}_${code}_$level]
 }
 
-# The slow shaper's two loops are measured in the default PEAK setting at
-# both gains, and in the other settings at high gain.
-proc slow_margins {loop name} {
+# The stability bench measures every loop in the default PEAK setting at
+# both gains; the stability_peak bench (argument peak) measures the slow
+# shaper's two loops in the other settings at high gain.
+set part [expr {[llength $argv] > 0 ? [lindex $argv 0] : "default"}]
+if {$part ni {default peak}} {
+    error "stability: part must be default or peak, got '$part'"
+}
+
+proc slow_margins {loop name settings} {
     set margins {}
     foreach code {0 255} {
-        foreach {level setting} {1 00 1 01 1 10 1 11 0 01} {
+        foreach {level setting} $settings {
             set pm [measure::margin_from_files \
                 [file join $::env(SIGNOFF_DIR) loop_${loop}_${code}_${level}_$setting]]
             puts "stability: $name, trim $code, gain $level, PEAK $setting: [format %.1f $pm] degrees"
@@ -19,6 +25,13 @@ proc slow_margins {loop name} {
         }
     }
     return $margins
+}
+
+if {$part eq "peak"} {
+    set settings {1 00 1 10 1 11}
+    puts "slow_peak_pm_deg = [format %.2f [measure::worst [slow_margins slow "slow follower" $settings] 45 {}]]"
+    puts "slow_buffer_peak_pm_deg = [format %.2f [measure::worst [slow_margins sbuf "slow buffer" $settings] 45 {}]]"
+    exit 0
 }
 
 set figures {
@@ -43,5 +56,6 @@ foreach {figure setting} $figures {
     puts "$figure = [format %.2f [measure::worst $margins 45 {}]]"
 }
 
-puts "slow_pm_deg = [format %.2f [measure::worst [slow_margins slow "slow follower"] 45 {}]]"
-puts "slow_buffer_pm_deg = [format %.2f [measure::worst [slow_margins sbuf "slow buffer"] 45 {}]]"
+set settings {1 01 0 01}
+puts "slow_pm_deg = [format %.2f [measure::worst [slow_margins slow "slow follower" $settings] 45 {}]]"
+puts "slow_buffer_pm_deg = [format %.2f [measure::worst [slow_margins sbuf "slow buffer" $settings] 45 {}]]"
