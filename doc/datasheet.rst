@@ -281,7 +281,9 @@ threshold_tmode benches of ``signoff run signoff/channel.toml`` on commit
 ba1ef4c, the jitter from the trigger bench of ``make datasheet`` at tt on
 commit 2b78f4b, all with the extracted core and the other cells from their
 schematics. The threshold with TMODE high is the one that LE's edge arms,
-so it equals the leading-edge threshold at every corner. Power at rest is
+so it equals the leading-edge threshold at every corner. Over eight
+fixed-seed mismatch samples at tt its error after the search is 0.024 to
+0.053 pe (``make threshold-tmode`` on commit 96b4906, outside CI). Power at rest is
 the mean over the 250 ns before the first charge of a transient that starts
 at the operating point. The jitter is the rms of the ``.noise`` spectrum at
 the comparator's input (1.44 mV) over the slope of that node where it
@@ -302,8 +304,8 @@ in the default; only 50 ns also shortens the pole-zero pole. Every switch
 that sets a time constant stays under 1 % of its resistor at ss_cold. The
 50 ns setting gives shorter pulses for higher hit rates, at about 1.5 times
 the default's noise; the longer settings give longer pulses at about the
-default's noise. Change PEAK while the channel is idle: the benches start each setting from its own
-operating point, and the time that SLOW takes to settle after a change of
+default's noise. Change PEAK while the channel is idle: the benches start
+each setting from its own operating point, and the time that SLOW takes to settle after a change of
 setting has not been measured.
 
 .. list-table::
@@ -410,8 +412,11 @@ With CAL_EN high, a 1 pF MIM capacitor joins IN through about 6.4 kohm and
 a series switch, and a fall of CAL_IN injects its charge into the
 preamplifier as a SiPM would: 1 pe for each 44 mV of fall, at the typical
 corner. Hold CAL_IN at a steady level (the benches use 1 V) from a low
-impedance, raise CAL_EN, wait for SLOW to settle, then step CAL_IN down and
-back up with edges of a few hundred picoseconds or slower. With CAL_EN low
+impedance, raise CAL_EN, wait 1 us for SLOW to settle, then step CAL_IN
+down, with an edge of 0.5 ns or slower as the benches use. Lower CAL_EN
+before CAL_IN returns, or the return injects the same charge with the
+opposite sign: the bench returns CAL_IN 1 us after CAL_EN falls, which
+moves SLOW by under 0.002 pe. With CAL_EN low
 the injector's node sits at the trim buffer's output, the level of IN, so
 enabling and disabling move IN by little; the two switches break before
 they make.

@@ -703,3 +703,35 @@ Low-gain linearity at 50 ns peaking
        large edges there (high-gain range, above).
      - None in this landing. The make target keeps the miss; the
        datasheet tells users to take low-gain data at 100 ns or longer.
+
+CI time
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``bash .ci/run`` on a clean clone of 294fc45 took 62 minutes
+       against an aim of 45 (green, SIGNOFF PASS for the core and OPEN
+       for the channel on the peaking rows). Other runs shared the
+       machine for about half of it, so the figure is high; the sign-off
+       runs of both configurations on ba1ef4c, one after the other with
+       the machine to themselves, took 55.5 minutes.
+     - Every threshold trial parsed the whole deck again (a parameter and
+       ``reset``), 15.4 minutes a run at tt, eleven runs. The stability
+       bench, 88 ac sweeps each with its own operating point, is
+       dispatched after about 30 minutes of other benches and ran 14 to
+       17 minutes, the last to end.
+     - Threshold trials alter the charge, code and search sources in
+       place (8.7 minutes at tt on 89320d4), and start the charge at
+       40 ns and end at 190 ns (6.2 minutes on 8a854bf), each with the
+       same figures (``signoff sim`` of threshold at tt and of
+       threshold_tmode at ss_cold). The slow shaper's loops in the 50, 150
+       and 200 ns settings moved to a bench of their own, stability_peak,
+       with their own rows, so that they run beside the stability bench:
+       the same margins at tt, in 13 minutes for both on a shared machine
+       (8a854bf). The CI time after these changes was not measured before
+       landing.

@@ -110,7 +110,8 @@ through the search in `build/channel/spec/channel/tt/channel.png`:
 
 Run the tests, which are the Tcl measurement tests, the search logic's
 bench and reset test in Icarus, and the whole sign-off of
-`signoff/core.toml` and `signoff/channel.toml`:
+`signoff/core.toml` and `signoff/channel.toml`, which run side by side and
+print their logs when both have ended:
 
     make check
 
