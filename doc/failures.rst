@@ -732,6 +732,7 @@ CI time
        threshold_tmode at ss_cold). The slow shaper's loops in the 50, 150
        and 200 ns settings moved to a bench of their own, stability_peak,
        with their own rows, so that they run beside the stability bench:
-       the same margins at tt, in 13 minutes for both on a shared machine
-       (8a854bf). The CI time after these changes was not measured before
+       the same margins at tt, ss_cold and ff_hot as the sign-off run of
+       ba1ef4c, in 13 to 14 minutes for both on a shared machine
+       (``signoff sim`` of both benches on 8a854bf). The CI time after these changes was not measured before
        landing.
