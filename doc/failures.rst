@@ -736,3 +736,24 @@ CI time
        ba1ef4c, in 13 to 14 minutes for both on a shared machine
        (``signoff sim`` of both benches on 8a854bf). The CI time after these changes was not measured before
        landing.
+
+Default-mode noise at a crossing
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The project's row for the default setting's slow-path noise, at
+       most 0.02 pe, reads 0.0203 pe at ff, 1.62 V and 70 C (``make
+       crossings`` on 96b4906); 0.0198 pe at ff_hot.
+     - The preamplifier's folding sinks set 44 % of the noise power
+       (datasheet, noise by contributor), and the default setting peaks
+       early at fast corners, where series noise counts most.
+     - None in this landing: more preamplifier current would spend the
+       power aim, and the row holds at the three locked corners. Listed
+       in the crossings record.
+

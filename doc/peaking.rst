@@ -77,94 +77,12 @@ stages and 65 uA in the follower.
 Results
 -------
 
-From the peak bench of ``signoff run signoff/channel.toml`` on commit
-ba1ef4c, the slow shaper from its schematic and the drawn core from its
-extraction, with the preamplifier's reference at 9 uA (design failures
-record). Each cell gives trim code 0, then trim code 255. Noise is an
-estimate from ``.noise``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 14 19 19 19 19
-
-   * - PEAK
-     - Corner
-     - Peaking (ns)
-     - Gain (mV/pe)
-     - Noise (pe)
-     - Baseline (V)
-   * - 00
-     - tt
-     - 51.4 / 50.3
-     - 9.88 / 10.11
-     - 0.0275 / 0.0284
-     - 0.494 / 0.531
-   * - 00
-     - ss_cold
-     - 60.9 / 60.3
-     - 9.10 / 9.15
-     - 0.0256 / 0.0265
-     - 0.493 / 0.527
-   * - 00
-     - ff_hot
-     - 43.7 / 42.1
-     - 10.49 / 10.93
-     - 0.0293 / 0.0304
-     - 0.492 / 0.533
-   * - 01
-     - tt
-     - 102.5 / 100.7
-     - 10.28 / 10.23
-     - 0.0178 / 0.0185
-     - 0.481 / 0.583
-   * - 01
-     - ss_cold
-     - 123.2 / 123.5
-     - 9.19 / 9.01
-     - 0.0165 / 0.0173
-     - 0.477 / 0.568
-   * - 01
-     - ff_hot
-     - 85.8 / 82.3
-     - 11.48 / 11.40
-     - 0.0190 / 0.0198
-     - 0.482 / 0.594
-   * - 10
-     - tt
-     - 153.0 / 150.5
-     - 10.32 / 10.14
-     - 0.0178 / 0.0184
-     - 0.475 / 0.599
-   * - 10
-     - ss_cold
-     - 184.5 / 183.9
-     - 9.20 / 8.97
-     - 0.0167 / 0.0176
-     - 0.470 / 0.582
-   * - 10
-     - ff_hot
-     - 126.2 / 122.4
-     - 11.66 / 11.37
-     - 0.0188 / 0.0194
-     - 0.474 / 0.611
-   * - 11
-     - tt
-     - 202.9 / 200.3
-     - 9.55 / 9.33
-     - 0.0186 / 0.0193
-     - 0.475 / 0.599
-   * - 11
-     - ss_cold
-     - 244.6 / 243.8
-     - 8.45 / 8.17
-     - 0.0176 / 0.0186
-     - 0.470 / 0.582
-   * - 11
-     - ff_hot
-     - 166.1 / 162.3
-     - 10.86 / 10.53
-     - 0.0195 / 0.0201
-     - 0.474 / 0.611
+The peaking time, gain, noise and baseline of every setting at every corner
+and at trim codes 0 and 255, from the peak bench of ``signoff run
+signoff/channel.toml`` on commit ba1ef4c (the slow shaper from its
+schematic, the drawn core from its extraction, the preamplifier's reference
+at 9 uA), are tabulated once, in the datasheet's section on the slow
+peaking time.
 
 The peaking time holds its 10 % at tt only. Every time constant of the
 shaper is a res_high_po resistor against a MIM capacitor, and at ss_cold
