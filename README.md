@@ -87,15 +87,18 @@ SiPM and the input pair put there. The largest parts couple to the f2
 folding node (123 fF) and the pair's tail (115 fF), where the IN strip runs
 between the pair's rows, and to clg (95 fF), the node below the Cf_LG array,
 which sits at IN in high gain. PA carries 164 fF, about a tenth of its load,
-which is mostly the two shaper inputs and Cf_HG. Both figures are from the
-`signoff run` of `signoff/core.toml` on commit ba1ef4c.
+which is mostly the two shaper inputs and Cf_HG. The two totals are from the
+`signoff run` of `signoff/core.toml` on commit ba1ef4c (extracted layout);
+the split among the neighbouring nets was read from the extracted netlist on
+commit d45e2e2, and the layout has not changed since.
 
 The benches simulate the cells as extracted by `layout/extract.tcl`
 (`make pex`), a Magic extraction that merges parallel fingers into one
 device with a multiplier and keeps every parasitic capacitor. signoff's pex
 check holds it to the schematic and to at least half of the wiring
 capacitance that Magic finds in the layout. It carries all of it: 6443 fF in
-the OTA, the same as Magic's finger-by-finger extraction.
+the OTA, the same as Magic's finger-by-finger extraction (the pex check of
+the same run on ba1ef4c).
 
 ## Commands
 
