@@ -5,7 +5,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 COSIM    := build/rtl/thr_search_cosim.so
 CONFIG   := signoff/channel.toml
-CONFIGS  := signoff/core.toml signoff/channel.toml
+CONFIGS  := signoff/core.toml signoff/channel.toml signoff/search.toml
 DRAWN    := preamp_ota preamp_feedback trim_buffer
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PEX      := $(DRAWN:%=build/pex/%.spice)
@@ -65,7 +65,7 @@ build/model/slow_path.osdi: model/slow_path.va
 
 # the test command: measurement and logic tests, then the whole sign-off of
 # every configuration. The configurations run side by side, each into its
-# own log, which is printed whole when both have ended; any that fails
+# own log, which is printed whole when all have ended; any that fails
 # fails the check.
 check: all test
 	@mkdir -p build/check

@@ -9,17 +9,25 @@ set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set trims {0 255}
 
-# Mode: le (TMODE low, the default) or tmode. With TMODE high the bench
-# keeps only the search and the bisection at the found code, since the fine
-# DAC and its steps do not depend on the mode.
+# Mode: le (TMODE low, the default), tmode or noise. With TMODE high the
+# bench keeps only the search and the bisection at the found code, since
+# the fine DAC and its steps do not depend on the mode. The noise mode
+# places every code's threshold at trim code 128 and runs the search logic
+# in Icarus against them, with the fast path's noise from .noise added to
+# each trial.
 set mode [expr {[llength $argv] > 0 ? [lindex $argv 0] : "le"}]
-if {$mode ni {le tmode}} {
-    error "threshold: mode must be le or tmode, got '$mode'"
+if {$mode ni {le tmode noise}} {
+    error "threshold: mode must be le, tmode or noise, got '$mode'"
+}
+if {$mode eq "noise"} {
+    set trims {128}
+    source [file join $root tcl rtl.tcl]
 }
 set tmode_level [expr {$mode eq "tmode" ? 1 : 0}]
 set probe_codes {0 8 15}
 set tolerance 0.004
 set target 0.5
+set searches 1000
 
 # Write the deck. The search logic drives FINE when SEARCH is at 1 V;
 # otherwise FINE holds the code set on CODE3 to CODE0, the logic stays in
@@ -36,6 +44,7 @@ puts $channel "Threshold search and bisection
 .include $root/benches/sipm.spice
 .include $root/benches/fixture.spice
 .param trim=0 vth=0.5 tmode_level=$tmode_level
+[expr {$mode eq "noise" ? ".option sparse" : ""}]
 
 vsupply vdd 0 {vdd}
 xfix vdd 0 fire gain pp_en fine3 fine2 fine1 fine0 slow trig tmode peak1 peak0 cal_en cal_in fixture
@@ -53,7 +62,7 @@ vcode3 code3 0 {vdd}
 vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
-vnpe npe 0 0
+vnpe npe 0 0 ac 1
 
 vclk clk_free 0 pulse(0 {vdd} 100n 1n 1n 11.5n 25n)
 vrst rst_free 0 pwl(0 0 150n 0 150.001n {vdd})
@@ -150,6 +159,60 @@ proc trial {code charge} {
     return [expr {$after > $vdd / 2 ? "fired" : "quiet"}]
 }
 
+# Bisect the probe codes, place the other codes through them by their
+# levels, and run the search logic in Icarus against those thresholds with
+# the noise at the discriminator's input on each trial. Returns the largest
+# error from 0.5 pe, the share of searches beyond 0.1 pe and the noise in
+# pe rms, an estimate since ngspice's devices are silent in transient.
+proc noisy_search {trim mv_per_pe levels} {
+    global dir root tolerance target searches probe_codes
+    set anchors [dict create]
+    foreach code $probe_codes {
+        dict set anchors $code [measure::bisect [list trial $code] 0.0 3.0 $tolerance]
+        puts "threshold: trim $trim, code $code fires at [format %.3f [dict get $anchors $code]] pe"
+    }
+    set thresholds [measure::place $levels $anchors]
+
+    # Noise of FAST against VT at code 8, over FAST's peak a photoelectron.
+    # The integrated noise is the current plot after the analysis.
+    setup search 0 code 8 npe 0
+    send "save all"
+    send "noise v(xfix.xchan.fast,xfix.xchan.vt) vnpe dec 20 100 1g"
+    set rms [value [send "print onoise_total"] onoise_total]
+    set sigma [expr {1e3 * $rms / $mv_per_pe}]
+    puts "threshold: trim $trim, noise of FAST - VT [format %.3f [expr {1e3 * $rms}]] mV rms,\
+        [format %.4f $sigma] pe (estimate)"
+
+    # the search logic in Icarus, many times
+    set table [file join $dir thresholds_$trim.txt]
+    set channel [open $table w]
+    set code 0
+    foreach threshold $thresholds {
+        puts $channel "$code $threshold"
+        incr code
+    }
+    close $channel
+    set end "thr_search_noise: end"
+    set output [rtl::run [file join $dir noisy_search] thr_search_noise \
+        [list [file join $root benches logic thr_search_noise.sv] [file join $root rtl thr_search.sv]] \
+        [list +table=$table +sigma=$sigma +searches=$searches +seed=1]]
+    if {[rtl::figure $output timeouts $end] != 0} {
+        error "threshold: a search in Icarus did not end"
+    }
+    set counts [rtl::found $output $end]
+    for {set code 0} {$code < 16} {incr code} {
+        set count [lindex $counts $code]
+        if {$count > 0} {
+            puts "threshold: trim $trim, code $code at [format %.3f [lindex $thresholds $code]] pe\
+                found in $count of $searches searches"
+        }
+    }
+    lassign [measure::search_error $thresholds $counts $target 0.1] largest beyond
+    puts "threshold: trim $trim, largest error [format %.3f $largest] pe,\
+        [format %.1f [expr {100 * $beyond}]] % of searches beyond 0.1 pe"
+    return [list $largest $beyond $sigma]
+}
+
 set errors {}
 set untrimmed {}
 set steps {}
@@ -160,16 +223,18 @@ foreach trim $trims {
     send reset
 
     # search in d_cosim
-    puts "threshold: trim $trim, search"
-    setup search 1 npe 0
-    send "tran 1n 5.2u 0 2n"
-    set done_time [value [send "meas tran done_time when v(done)=[expr {$vdd / 2}] rise=1"] done_time]
-    set found 0
-    foreach bit {3 2 1 0} {
-        set level [value [send "meas tran bit$bit find v(s$bit) at=5.1u"] bit$bit]
-        set found [expr {$found | (($level > $vdd / 2) << $bit)}]
+    if {$mode ne "noise"} {
+        puts "threshold: trim $trim, search"
+        setup search 1 npe 0
+        send "tran 1n 5.2u 0 2n"
+        set done_time [value [send "meas tran done_time when v(done)=[expr {$vdd / 2}] rise=1"] done_time]
+        set found 0
+        foreach bit {3 2 1 0} {
+            set level [value [send "meas tran bit$bit find v(s$bit) at=5.1u"] bit$bit]
+            set found [expr {$found | (($level > $vdd / 2) << $bit)}]
+        }
+        puts "threshold: trim $trim, DONE after [format %.2f [expr {$done_time * 1e6}]] us at FINE $found"
     }
-    puts "threshold: trim $trim, DONE after [format %.2f [expr {$done_time * 1e6}]] us at FINE $found"
 
     if {$mode eq "tmode"} {
         set fires [measure::bisect [list trial $found] 0.0 3.0 $tolerance]
@@ -193,6 +258,12 @@ foreach trim $trims {
         send op
         lappend levels [expr {1e3 * [value [send "print v(xfix.xchan.vt)-v(xfix.vth)"] "v(xfix.xchan.vt)-v(xfix.vth)"]}]
     }
+    if {$mode eq "noise"} {
+        lassign [noisy_search $trim $mv_per_pe $levels] largest beyond noise_pe
+        lappend errors $largest
+        continue
+    }
+
     lassign [measure::largest_step $levels] step_mv monotonic
     set previous [lindex $levels 0]
     foreach level [lrange $levels 1 end] {
@@ -234,6 +305,11 @@ catch {close $ngspice}
 
 puts "error_pe = [format %.4f [measure::worst $errors {} 0.1]]"
 if {$mode eq "tmode"} {
+    exit 0
+}
+if {$mode eq "noise"} {
+    puts "noise_pe = [format %.4f $noise_pe]"
+    puts "beyond_percent = [format %.2f [expr {100 * $beyond}]]"
     exit 0
 }
 # the untrimmed threshold further from 0.5 pe

@@ -634,6 +634,66 @@ proc measure::bisect {trial low high tolerance} {
     return [expr {0.5 * ($low + $high)}]
 }
 
+# Thresholds of every fine code from the DAC's levels, placed through the
+# codes whose thresholds were bisected. $anchors is a dict of code and
+# threshold with the first and last codes among them. Between two anchors
+# a code's threshold follows its level in a straight line.
+proc measure::place {levels anchors} {
+    numbers place $levels 2
+    numbers place [dict values $anchors] 2
+    set last [expr {[llength $levels] - 1}]
+    set codes [lsort -integer [dict keys $anchors]]
+    if {[lindex $codes 0] != 0 || [lindex $codes end] != $last} {
+        error "place: the anchors must include codes 0 and $last"
+    }
+    set thresholds {}
+    for {set code 0} {$code <= $last} {incr code} {
+        if {[dict exists $anchors $code]} {
+            lappend thresholds [dict get $anchors $code]
+            continue
+        }
+        foreach low $codes high [lrange $codes 1 end] {
+            if {$high ne "" && $low < $code && $code < $high} break
+        }
+        set span [expr {double([lindex $levels $high] - [lindex $levels $low])}]
+        if {$span == 0} {
+            error "place: codes $low and $high have the same level"
+        }
+        set share [expr {([lindex $levels $code] - [lindex $levels $low]) / $span}]
+        set from [dict get $anchors $low]
+        lappend thresholds [expr {$from + $share * ([dict get $anchors $high] - $from)}]
+    }
+    return $thresholds
+}
+
+# The largest distance from $target of a found code's threshold, and the
+# share of searches that ended further than $limit from it, from the
+# count of searches that found each code.
+proc measure::search_error {thresholds counts target limit} {
+    numbers search_error $thresholds 1
+    numbers search_error $counts 1
+    same_length search_error $thresholds $counts
+    set largest -1
+    set beyond 0
+    set total 0
+    foreach threshold $thresholds count $counts {
+        if {$count < 0 || $count != int($count)} {
+            error "search_error: not a count: '$count'"
+        }
+        if {$count == 0} continue
+        set distance [expr {abs($threshold - $target)}]
+        set largest [expr {max($largest, $distance)}]
+        if {$distance > $limit} {
+            incr beyond $count
+        }
+        incr total $count
+    }
+    if {$total == 0} {
+        error "search_error: no search found a code"
+    }
+    return [list $largest [expr {double($beyond) / $total}]]
+}
+
 proc measure::check_trial {answer} {
     if {$answer ni {fired quiet high}} {
         error "bisect: a trial answered '$answer'"

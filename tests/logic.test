@@ -41,6 +41,45 @@ test figure-other-name {a longer name is not the figure} -body {
     rtl::figure "failures_before = 3\nfailures = 2\n$end" failures $end
 } -result 2
 
+puts "logic: reading the codes that searches found"
+
+proc code_lines {counts} {
+    set text ""
+    set code 0
+    foreach count $counts {
+        append text "code $code found $count\n"
+        incr code
+    }
+    return $text
+}
+
+set sixteen {0 0 0 0 0 2 30 300 60 8 0 0 0 0 0 0}
+
+test found-good {sixteen counts, code 0 first} -body {
+    rtl::found "[code_lines $sixteen]$end\n" $end
+} -result $sixteen
+
+test found-order {lines in another order give the same counts} -body {
+    set lines [lreverse [split [string trim [code_lines $sixteen]] \n]]
+    rtl::found "[join $lines \n]\n$end\n" $end
+} -result $sixteen
+
+test found-no-end {a bench cut short fails} -body {
+    rtl::found [code_lines $sixteen] $end
+} -returnCodes error -match glob -result {*did not reach*}
+
+test found-missing {a code without a line fails} -body {
+    rtl::found "[code_lines [lrange $sixteen 0 14]]$end\n" $end
+} -returnCodes error -match glob -result {*no line for code 15}
+
+test found-twice {a code twice fails} -body {
+    rtl::found "[code_lines $sixteen]code 3 found 1\n$end\n" $end
+} -returnCodes error -match glob -result {*repeated}
+
+test found-garbled {a count that is not a number fails} -body {
+    rtl::found "[code_lines $sixteen]code 3 found many\n$end\n" $end
+} -returnCodes error -match glob -result {*garbled*}
+
 puts "logic: running a bench"
 
 set scratch [makeDirectory logic_cases]
@@ -57,6 +96,21 @@ endmodule
 } counting.sv $scratch]
     rtl::figure [rtl::run $scratch counting [list $source]] failures $end
 } -result 3
+
+test run-plusargs {plusargs reach the bench} -body {
+    set source [makeFile {
+module reading;
+    int count;
+    initial begin
+        if (!$value$plusargs("count=%d", count)) count = -1;
+        $display("failures = %0d", count);
+        $display("bench: end");
+        $finish;
+    end
+endmodule
+} reading.sv $scratch]
+    rtl::figure [rtl::run $scratch reading [list $source] {+count=7}] failures $end
+} -result 7
 
 test run-broken {a source that does not compile fails} -body {
     set source [makeFile "module broken;\n  initial begin\nendmodule\n" broken.sv $scratch]

@@ -514,6 +514,58 @@ test bisect-bounds {bounds in the wrong order fail} -body {
     measure::bisect {comparator 0.37} 2.0 0.0 0.002
 } -returnCodes error -match glob -result {*low < high*}
 
+puts "measure: placing thresholds through bisected codes"
+
+test place-line {codes between anchors follow their levels} -body {
+    lmap value [measure::place {0 1 2 4 5} {0 0.1 2 0.3 4 0.9}] {format %.3f $value}
+} -result {0.100 0.200 0.300 0.700 0.900}
+
+test place-falling {levels that fall with the code place the same way} -body {
+    lmap value [measure::place {5 4 2 1 0} {0 0.9 4 0.1}] {format %.3f $value}
+} -result {0.900 0.740 0.420 0.260 0.100}
+
+test place-anchor-order {anchors in either order give the same thresholds} -body {
+    expr {[measure::place {0 1 2 3} {3 0.8 0 0.2}] eq [measure::place {0 1 2 3} {0 0.2 3 0.8}]}
+} -result 1
+
+test place-no-end {anchors without the last code fail} -body {
+    measure::place {0 1 2 3} {0 0.2 2 0.6}
+} -returnCodes error -match glob -result {*include codes 0 and 3}
+
+test place-flat {two anchors at one level fail} -body {
+    measure::place {1 0 2 1} {0 0.2 3 0.8}
+} -returnCodes error -match glob -result {*same level}
+
+test place-garbled {a word among the levels fails} -body {
+    measure::place {0 x 2 3} {0 0.2 3 0.8}
+} -returnCodes error -match glob -result {*not a number*}
+
+puts "measure: error of repeated searches"
+
+test search_error-counts {largest distance among found codes and the share beyond} -body {
+    lmap value [measure::search_error {0.39 0.45 0.50 0.56 0.62} {3 10 80 7 0} 0.5 0.1] {format %.3f $value}
+} -result {0.110 0.030}
+
+test search_error-orders {the same codes listed in the other order} -body {
+    lmap value [measure::search_error {0.62 0.56 0.50 0.45 0.39} {0 7 80 10 3} 0.5 0.1] {format %.3f $value}
+} -result {0.110 0.030}
+
+test search_error-above {a code found above the target counts by its distance} -body {
+    lmap value [measure::search_error {0.45 0.61} {1 1} 0.5 0.1] {format %.3f $value}
+} -result {0.110 0.500}
+
+test search_error-none {no search found a code fails} -body {
+    measure::search_error {0.45 0.5} {0 0} 0.5 0.1
+} -returnCodes error -match glob -result {*no search*}
+
+test search_error-fraction {a count that is not whole fails} -body {
+    measure::search_error {0.45 0.5} {1.5 2} 0.5 0.1
+} -returnCodes error -match glob -result {*not a count*}
+
+test search_error-length {counts and thresholds of unequal length fail} -body {
+    measure::search_error {0.45 0.5 0.55} {1 2} 0.5 0.1
+} -returnCodes error -match glob -result {*unequal length}
+
 puts "measure: slope at a crossing"
 
 test slope_at_crossing-fall {a falling ramp gives its own negative slope} -body {
