@@ -12,15 +12,40 @@ module thr_search (
     output logic       DONE
 );
 
-    localparam logic [4:0] SETTLE_LAST = 5'd15;  // 16 cycles for the fine DAC
-    localparam logic [4:0] WINDOW_LAST = 5'd23;  // 24 cycles after CAL
-    localparam logic [4:0] SYNC_LAST   = 5'd1;   // 2 cycles through the synchroniser
+    // Trial timing in CLK cycles. Within a bit CAL repeats every 23 cycles
+    // (575 ns at 40 MHz). Keep it no shorter, because the fast shaper's tail
+    // of a few tenths of a mV a pe lasts about 1 us after each pulse.
+    localparam int SETTLE_CYCLES = 16;  // fine DAC, before the first trial of a bit
+    localparam int REST_CYCLES   = 4;   // before each later trial at the same code
+    localparam int WINDOW_CYCLES = 16;  // after CAL
+    localparam int SYNC_CYCLES   = 2;
 
-    typedef enum logic [2:0] {IDLE, SETTLE, STROBE, WINDOW, SYNC} state_t;
+    // Decide each bit by counting trials, because the noise at the
+    // discriminator is about one fine step. A bit is kept once 5 trials fire
+    // and cleared once 12 do not, which is "at least 5 of 16" with an early
+    // stop. Such a code lies below about 0.5 pe plus half a noise sigma, so
+    // the found code is centred on 0.5 pe. With noise up to 0.05 pe rms a
+    // search ends more than 0.1 pe away about once in 1e6 (2e-5 at the
+    // worst offset).
+    localparam int TRIALS          = 16;
+    localparam int FIRES_TO_KEEP   = 5;
+    localparam int MISSES_TO_CLEAR = TRIALS - FIRES_TO_KEEP + 1;
+
+    localparam logic [3:0] SETTLE_LAST = 4'(SETTLE_CYCLES - 1);
+    localparam logic [3:0] REST_LAST   = 4'(REST_CYCLES - 1);
+    localparam logic [3:0] WINDOW_LAST = 4'(WINDOW_CYCLES - 1);
+    localparam logic [3:0] SYNC_LAST   = 4'(SYNC_CYCLES - 1);
+    localparam logic [2:0] FIRES_LAST  = 3'(FIRES_TO_KEEP - 1);
+    localparam logic [3:0] MISSES_LAST = 4'(MISSES_TO_CLEAR - 1);
+
+    typedef enum logic [2:0] {IDLE, SETTLE, REST, STROBE, WINDOW, SYNC} state_t;
 
     state_t     state;
-    logic [4:0] count;
+    logic [3:0] count;
     logic [1:0] bit_index;
+    logic [2:0] fires;
+    logic [3:0] misses;
+    logic       fired;
     logic       start_seen;
     logic       trig_meta, trig_sync;
     logic       trig_at_arm;
@@ -34,8 +59,8 @@ module thr_search (
         else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
 
     // Any TRIG rising edge sets the flag while it is armed. It is held clear
-    // during the settle cycles, except the last, so that an edge a few ns
-    // after CAL is never lost.
+    // during the settle and rest cycles, except the last, so that an edge a
+    // few ns after CAL is never lost.
     always_ff @(posedge TRIG or posedge flag_clear)
         if (flag_clear) flag <= 1'b0;
         else            flag <= 1'b1;
@@ -45,12 +70,17 @@ module thr_search (
         if (!reset_n) {flag_sync, flag_meta, trig_sync, trig_meta} <= '0;
         else          {flag_sync, flag_meta, trig_sync, trig_meta} <= {flag_meta, flag, trig_meta, TRIG};
 
+    // a threshold that fired is below 0.5 pe
+    assign fired = flag_sync || trig_at_arm;
+
     // search one bit at a time, MSB first
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
             state       <= IDLE;
             count       <= '0;
             bit_index   <= 2'd3;
+            fires       <= '0;
+            misses      <= '0;
             FINE        <= 4'd8;
             CAL         <= 1'b0;
             DONE        <= 1'b0;
@@ -65,6 +95,8 @@ module thr_search (
                         state      <= SETTLE;
                         count      <= '0;
                         bit_index  <= 2'd3;
+                        fires      <= '0;
+                        misses     <= '0;
                         FINE       <= 4'b1000;
                         DONE       <= 1'b0;
                         flag_clear <= 1'b1;
@@ -72,8 +104,18 @@ module thr_search (
 
                 SETTLE: begin
                     count      <= count + 1'b1;
-                    flag_clear <= (count < SETTLE_LAST - 5'd1);
+                    flag_clear <= (count < SETTLE_LAST - 4'd1);
                     if (count == SETTLE_LAST) begin
+                        state       <= STROBE;
+                        trig_at_arm <= trig_sync;
+                        CAL         <= 1'b1;
+                    end
+                end
+
+                REST: begin
+                    count      <= count + 1'b1;
+                    flag_clear <= (count < REST_LAST - 4'd1);
+                    if (count == REST_LAST) begin
                         state       <= STROBE;
                         trig_at_arm <= trig_sync;
                         CAL         <= 1'b1;
@@ -97,18 +139,29 @@ module thr_search (
                 SYNC: begin
                     count <= count + 1'b1;
                     if (count == SYNC_LAST) begin
-                        // a threshold that fired is below 0.5 pe: keep the bit
-                        if (!(flag_sync || trig_at_arm))
-                            FINE[bit_index] <= 1'b0;
                         flag_clear <= 1'b1;
                         count      <= '0;
-                        if (bit_index == 2'd0) begin
-                            state <= IDLE;
-                            DONE  <= 1'b1;
+
+                        // count the trial, or decide the bit
+                        if (fired && fires != FIRES_LAST) begin
+                            state <= REST;
+                            fires <= fires + 1'b1;
+                        end else if (!fired && misses != MISSES_LAST) begin
+                            state  <= REST;
+                            misses <= misses + 1'b1;
                         end else begin
-                            state               <= SETTLE;
-                            bit_index           <= bit_index - 1'b1;
-                            FINE[bit_index - 1] <= 1'b1;
+                            fires  <= '0;
+                            misses <= '0;
+                            if (!fired)
+                                FINE[bit_index] <= 1'b0;
+                            if (bit_index == 2'd0) begin
+                                state <= IDLE;
+                                DONE  <= 1'b1;
+                            end else begin
+                                state               <= SETTLE;
+                                bit_index           <= bit_index - 1'b1;
+                                FINE[bit_index - 1] <= 1'b1;
+                            end
                         end
                     end
                 end

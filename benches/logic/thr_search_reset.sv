@@ -5,7 +5,10 @@
 module thr_search_reset;
 
     localparam int RESET_CYCLES = 8;
-    localparam int AFTER_CYCLES = 400;
+    localparam int START_CYCLES = 10;
+
+    // longer than a search of 16 trials on every bit, 1520 cycles
+    localparam int AFTER_CYCLES = 1600;
 
     // Every signal starts unknown and the clock is held off for the first
     // 20 ns, as at power-up.
@@ -68,10 +71,14 @@ module thr_search_reset;
         sample("reset asserted");
         repeat (RESET_CYCLES) @(negedge clk);
 
-        $display("thr_search reset test: %0d cycles after release, START low, TRIG toggling",
-                 AFTER_CYCLES);
+        $display("thr_search reset test: %0d cycles after release, START after %0d, TRIG toggling",
+                 AFTER_CYCLES, START_CYCLES);
         #4.1 rst_n = 1'b1;
-        repeat (AFTER_CYCLES) @(negedge clk);
+        repeat (START_CYCLES) @(negedge clk);
+        start = 1'b1;
+        repeat (2) @(negedge clk);
+        start = 1'b0;
+        repeat (AFTER_CYCLES - START_CYCLES - 2) @(negedge clk);
         checking = 0;
 
         $display("FINE %b CAL %b DONE %b after %0d samples", fine, cal, done, samples);
