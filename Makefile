@@ -110,13 +110,14 @@ flow:
 CHANNEL_RUN := build/channel/spec/channel/tt
 
 channel: all
-	@echo "channel: two ngspice runs of the whole channel at tt (33.5 us from the supply ramp, then 3 us settled for its power), about 12 minutes on one core"
+	@echo "channel: two ngspice runs of the whole channel at tt (from the supply ramp to 7.5 us after DONE, then 3 us settled for its power)"
 	rm -rf build/channel
 	signoff sim $(CONFIG) channel --corner tt --out build/channel
 	@grep '^channel:' $(CHANNEL_RUN)/post.log
 	command -v gnuplot >/dev/null || DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox
 	gnuplot -e "run='$(CHANNEL_RUN)/channel.txt'" -e "out='$(CHANNEL_RUN)/channel.png'" \
-	  -e "vdd=1.8" benches/post/channel.gp
+	  -e "vdd=1.8" -e "done=$$(sed -n 's/^channel: DONE at \([0-9.]*\) us.*/\1/p' $(CHANNEL_RUN)/post.log)" \
+	  benches/post/channel.gp
 	@echo "channel: log $(CHANNEL_RUN)/post.log, picture $(CHANNEL_RUN)/channel.png"
 
 signoff: all

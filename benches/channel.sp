@@ -1,4 +1,4 @@
-Channel at high gain: start-up, threshold search, then 0, 1, 3 and 10 pe
+Channel at high gain: start-up, threshold search, then 1, 3 and 10 pe
 * run: make channel, or signoff sim signoff/channel.toml channel --corner tt
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/sipm.spice
@@ -17,9 +17,9 @@ vcal_in cal_in 0 1
 egain gain 0 vdd 0 1
 epp pp_en 0 vdd 0 1
 
-* Search logic in d_cosim, clocked at 40 MHz from 18.5 us to 33.5 us. The
-* search starts at 20 us, once the preamplifier bias and REF have settled.
-vclk clk 0 pulse(0 {vdd} 18.5u 1n 1n 11.5n 25n 600)
+* Search logic in d_cosim, clocked at 40 MHz from 18.5 us. The search
+* starts at 20 us, once the preamplifier bias and REF have settled.
+vclk clk 0 pulse(0 {vdd} 18.5u 1n 1n 11.5n 25n)
 vrst rst_n 0 pwl(0 0 19u 0 19.001u {vdd})
 vstart start 0 pwl(0 0 20u 0 20.001u {vdd} 20.1u {vdd} 20.101u 0)
 ain [clk rst_n start trig] [d_clk d_rst_n d_start d_trig] to_logic
@@ -29,15 +29,28 @@ asearch [d_clk d_rst_n d_start d_trig] [d_fine3 d_fine2 d_fine1 d_fine0 d_cal d_
 aout [d_fine3 d_fine2 d_fine1 d_fine0 d_cal d_done] [fine3 fine2 fine1 fine0 cal done] to_supply
 .model to_supply dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
 
-* CAL fires 0.5 pe; then 0, 1, 3 and 10 pe at 26, 28, 30 and 32 us
+* CAL fires 0.5 pe. Then 1, 3 and 10 pe come 2, 4 and 6 us after DONE, and
+* the run stops 7.5 us after DONE, because the search's length follows the
+* codes it tries.
 xcal cal cal_stair cal_charge
-vpulses pulses 0 pwl(0 0 28u 0 28.0005u 1 30u 1 30.0005u 4 32u 4 32.0005u 14)
-bfire fire 0 v = v(cal_stair) + v(pulses)
+apulse1 d_done d_pulse1 after_2us
+apulse2 d_done d_pulse2 after_4us
+apulse3 d_done d_pulse3 after_6us
+afinish d_done d_finish after_7u5s
+.model after_2us d_buffer rise_delay=2u fall_delay=1p
+.model after_4us d_buffer rise_delay=4u fall_delay=1p
+.model after_6us d_buffer rise_delay=6u fall_delay=1p
+.model after_7u5s d_buffer rise_delay=7.5u fall_delay=1p
+apulses [d_pulse1 d_pulse2 d_pulse3 d_finish] [pulse1 pulse2 pulse3 finish] to_step
+.model to_step dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=0.5n t_fall=0.5n
+bfire fire 0 v = v(cal_stair) + v(pulse1) + 3 * v(pulse2) + 10 * v(pulse3)
 
 .control
 set num_threads=1
-save v(slow) v(trig) v(done) i(vsupply) v(vdd) v(fine3) v(fine2) v(fine1) v(fine0) v(xfix.xchan.fast)
-tran 5n 33.5u 0 10n
+save v(slow) v(trig) v(done) i(vsupply) v(vdd) v(fine3) v(fine2) v(fine1) v(fine0) v(xfix.xchan.fast) v(finish)
+stop when v(finish) > 0.5
+tran 5n 60u 0 10n
+delete all
 let power = -v(vdd) * i(vsupply)
 wrdata channel.txt v(slow) v(trig) v(done) power v(fine3) v(fine2) v(fine1) v(fine0) v(xfix.xchan.fast)
 

@@ -57,10 +57,10 @@ ctrig TRIG VSS 20f
 .ends fixture
 
 * CAL staircase for the SiPM: each CAL rising edge raises STAIR by 0.5 V,
-* which is 0.5 pe at FIRE, for up to seven CAL strobes. The count is a
-* thermometer code in a shift register, so that each strobe switches one
-* stage alone. A binary counter's carries convert bit by bit and make FIRE
-* fall before it rises, which injects a charge doublet.
+* which is 0.5 pe at FIRE, for up to 63 strobes. The count is a synchronous
+* binary counter whose bits switch at the same instant and convert with the
+* same ramp, so FIRE never falls at a carry. A ripple counter's bits convert
+* one after another and inject a charge doublet at each carry.
 .subckt cal_charge CAL STAIR
 acal [CAL] [strobe] cal_logic
 .model cal_logic adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
@@ -68,15 +68,23 @@ ahigh high logic_one
 .model logic_one d_pullup
 alow low logic_zero
 .model logic_zero d_pulldown
-astage1 high strobe low low stage1 stage1_bar stage
-astage2 stage1 strobe low low stage2 stage2_bar stage
-astage3 stage2 strobe low low stage3 stage3_bar stage
-astage4 stage3 strobe low low stage4 stage4_bar stage
-astage5 stage4 strobe low low stage5 stage5_bar stage
-astage6 stage5 strobe low low stage6 stage6_bar stage
-astage7 stage6 strobe low low stage7 stage7_bar stage
-.model stage d_dff clk_delay=1p set_delay=1p reset_delay=1p ic=0
-acode [stage1 stage2 stage3 stage4 stage5 stage6 stage7] [level1 level2 level3 level4 level5 level6 level7] stage_level
-.model stage_level dac_bridge out_low=0 out_high=1 t_rise=0.5n t_fall=0.5n
-bstair STAIR 0 v = 0.5 * (v(level1) + v(level2) + v(level3) + v(level4) + v(level5) + v(level6) + v(level7))
+
+* toggle bit k when every lower bit is 1
+acarry2 [count0 count1] carry2 carry
+acarry3 [count0 count1 count2] carry3 carry
+acarry4 [count0 count1 count2 count3] carry4 carry
+acarry5 [count0 count1 count2 count3 count4] carry5 carry
+.model carry d_and rise_delay=1p fall_delay=1p
+abit0 high strobe low low count0 count0_bar bit
+abit1 count0 strobe low low count1 count1_bar bit
+abit2 carry2 strobe low low count2 count2_bar bit
+abit3 carry3 strobe low low count3 count3_bar bit
+abit4 carry4 strobe low low count4 count4_bar bit
+abit5 carry5 strobe low low count5 count5_bar bit
+.model bit d_tff clk_delay=1p set_delay=1p reset_delay=1p ic=0
+
+acode [count0 count1 count2 count3 count4 count5] [level0 level1 level2 level3 level4 level5] bit_level
+.model bit_level dac_bridge out_low=0 out_high=1 t_rise=0.5n t_fall=0.5n
+bstair STAIR 0 v = 0.5 * (v(level0) + 2 * v(level1) + 4 * v(level2) + 8 * v(level3)
++ + 16 * v(level4) + 32 * v(level5))
 .ends cal_charge

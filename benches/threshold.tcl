@@ -92,7 +92,9 @@ close $channel
 set ngspice [open "|ngspice -p [list $deck] 2>@1" r+]
 fconfigure $ngspice -buffering line
 
-proc send {command} {
+# Send one command and return what it printed. A run that a stop condition
+# ends is expected only where the caller says so.
+proc send {command {stopped 0}} {
     global ngspice
     puts $ngspice $command
     puts $ngspice "echo @@done@@"
@@ -102,7 +104,7 @@ proc send {command} {
             error "threshold: ngspice ended during '$command'"
         }
         if {[string trim $line] eq "@@done@@"} break
-        if {[regexp -nocase {^\s*error} $line] || [string match "*simulation interrupted*" $line]} {
+        if {[regexp -nocase {^\s*error} $line] || (!$stopped && [string match "*simulation interrupted*" $line])} {
             error "threshold: ngspice: $line (during '$command')"
         }
         lappend lines $line
@@ -194,7 +196,9 @@ proc noisy_search {trim mv_per_pe levels} {
     close $channel
     set end "thr_search_noise: end"
     set output [rtl::run [file join $dir noisy_search] thr_search_noise \
-        [list [file join $root benches logic thr_search_noise.sv] [file join $root rtl thr_search.sv]] \
+        [lmap source {benches/logic/thr_search_noise.sv benches/logic/fast_path_model.sv rtl/thr_search.sv} {
+            file join $root $source
+        }] \
         [list +table=$table +sigma=$sigma +searches=$searches +seed=1]]
     if {[rtl::figure $output timeouts $end] != 0} {
         error "threshold: a search in Icarus did not end"
@@ -225,12 +229,17 @@ foreach trim $trims {
     # search in d_cosim
     if {$mode ne "noise"} {
         puts "threshold: trim $trim, search"
+        # Stop once DONE is nearly high, when the last bit has settled with
+        # it. A search that has not ended by 40 us leaves no DONE to measure.
         setup search 1 npe 0
-        send "tran 1n 5.2u 0 2n"
-        set done_time [value [send "meas tran done_time when v(done)=[expr {$vdd / 2}] rise=1"] done_time]
+        set done_level [expr {0.95 * $vdd}]
+        send "stop when v(done) > $done_level"
+        send "tran 1n 40u 0 2n" 1
+        send "delete all"
+        set done_time [value [send "meas tran done_time when v(done)=$done_level rise=1"] done_time]
         set found 0
         foreach bit {3 2 1 0} {
-            set level [value [send "meas tran bit$bit find v(s$bit) at=5.1u"] bit$bit]
+            set level [value [send "meas tran bit$bit find v(s$bit) at=$done_time"] bit$bit]
             set found [expr {$found | (($level > $vdd / 2) << $bit)}]
         }
         puts "threshold: trim $trim, DONE after [format %.2f [expr {$done_time * 1e6}]] us at FINE $found"

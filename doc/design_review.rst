@@ -364,3 +364,9 @@ Review of the first landing
        failures, and the buffer is to be reworked before the slow shaper
        is drawn. The datasheet gives the range and the limit.
      - The hg_range figure of ``make datasheet`` (outside CI, no row).
+   * - 32
+     - One 0.5 pe trial decided each bit while the noise was about one fine
+       step, so up to 7.8 % of searches ended beyond 0.1 pe (estimate).
+     - serious
+     - A bit is kept at 5 fires and cleared at 12 misses.
+     - ``threshold_noisy`` rows.

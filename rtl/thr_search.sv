@@ -23,10 +23,10 @@ module thr_search (
     // Decide each bit by counting trials, because the noise at the
     // discriminator is about one fine step. A bit is kept once 5 trials fire
     // and cleared once 12 do not, which is "at least 5 of 16" with an early
-    // stop. Such a code lies below about 0.5 pe plus half a noise sigma, so
-    // the found code is centred on 0.5 pe. With noise up to 0.05 pe rms a
-    // search ends more than 0.1 pe away about once in 1e6 (2e-5 at the
-    // worst offset).
+    // stop. A code that fires that often lies below about 0.5 pe plus half
+    // the noise's sigma, so the found code sits on either side of 0.5 pe
+    // instead of up to a step below it, and the counts keep a code 0.1 pe
+    // away from being taken on a few unlucky trials.
     localparam int TRIALS          = 16;
     localparam int FIRES_TO_KEEP   = 5;
     localparam int MISSES_TO_CLEAR = TRIALS - FIRES_TO_KEEP + 1;

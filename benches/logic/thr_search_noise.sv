@@ -9,12 +9,10 @@ module thr_search_noise;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
-    logic       pulse = 1'b0;
     logic       trig;
     logic [3:0] fine;
     logic       cal, done;
 
-    real threshold [16];  // pe, at each fine code
     real sigma;           // pe rms, independent on each trial
     int  seed;
     int  searches;
@@ -26,26 +24,10 @@ module thr_search_noise;
         .FINE(fine), .CAL(cal), .DONE(done)
     );
 
+    fast_path_model model (.FINE(fine), .CAL(cal), .TRIG(trig));
+
     // 40 MHz clock
     always #12.5 clk = ~clk;
-
-    // A threshold at or below the baseline holds TRIG high.
-    assign trig = pulse | (threshold[fine] <= 0.0);
-
-    task automatic fire();
-        #12 pulse = 1'b1;
-        #20 pulse = 1'b0;
-    endtask
-
-    // Each CAL injects 0.5 pe plus a Gaussian error, and TRIG fires when
-    // that charge exceeds the threshold of the present code.
-    real charge;
-
-    always @(posedge cal) begin
-        charge = 0.5 + sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
-        if (charge > threshold[fine])
-            fork fire(); join_none
-    end
 
     // read the thresholds, one "code threshold" line each
     task automatic load(input string path);
@@ -58,7 +40,7 @@ module thr_search_noise;
         while ($fscanf(handle, "%d %f", code, value) == 2) begin
             if (code < 0 || code > 15)
                 $fatal(1, "thr_search_noise: code %0d in %s", code, path);
-            threshold[code] = value;
+            model.threshold[code] = value;
             count++;
         end
         $fclose(handle);
@@ -73,6 +55,7 @@ module thr_search_noise;
             || !$value$plusargs("searches=%d", searches) || !$value$plusargs("seed=%d", seed))
             $fatal(1, "thr_search_noise: give +table, +sigma, +searches and +seed");
         load(path);
+        model.noise(sigma, seed);
         foreach (found[code]) found[code] = 0;
         $display("thr_search_noise: %0d searches, %.4f pe rms a trial, seed %0d", searches, sigma, seed);
 

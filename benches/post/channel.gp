@@ -10,7 +10,7 @@ set key top right
 set title "threshold search"
 set xlabel "time (us)"
 set ylabel "FINE"
-set xrange [19.5:25.5]
+set xrange [19.5:done + 0.5]
 set yrange [-0.5:15.5]
 set ytics 0,4,15
 code(a, b, c, d) = 8 * (a > vdd / 2) + 4 * (b > vdd / 2) + 2 * (c > vdd / 2) + (d > vdd / 2)
@@ -18,9 +18,9 @@ plot run using ($1 * 1e6):(code($10, $12, $14, $16)) with steps lw 1.5 title "FI
      run using ($1 * 1e6):(15 * ($4 > vdd / 2)) with lines lw 1 dashtype 2 title "TRIG (high at 15)"
 
 # SLOW and FAST around the pulses
-set title "1, 3 and 10 pe at 28, 30 and 32 us"
+set title "1, 3 and 10 pe 2, 4 and 6 us after DONE"
 set ylabel "V"
-set xrange [27.8:33.5]
+set xrange [done + 1.8:done + 7.5]
 set autoscale y
 set ytics auto
 plot run using ($1 * 1e6):2 with lines lw 1.5 title "SLOW", \

@@ -3,7 +3,6 @@
 source [file join [file dirname [info script]] .. .. tcl measure.tcl]
 
 set vdd $env(SIGNOFF_VDD)
-set pulses {{26e-6 0} {28e-6 1} {30e-6 3} {32e-6 10}}
 set window 150e-9
 set slow_mv_per_pe 10.0
 
@@ -12,14 +11,16 @@ lassign [measure::read_table [file join $env(SIGNOFF_DIR) channel.txt] 18] \
     times slow - trig - done - power - fine3 - fine2 - fine1 - fine0
 set errors 0
 
-# search must finish before the first pulse
+# The search must finish. The deck fires 1, 3 and 10 pe 2, 4 and 6 us
+# after DONE.
 if {[catch {measure::crossing $times $done [expr {$vdd / 2}] rise} done_time]} {
     puts "channel: no DONE"
     incr errors
-    set done_time [lindex [lindex $pulses 0] 0]
-} elseif {$done_time > [lindex [lindex $pulses 0] 0]} {
-    puts "channel: DONE at [format %.2f [expr {$done_time * 1e6}]] us, after the first pulse"
-    incr errors
+    set done_time [lindex $times end]
+}
+set pulses {}
+foreach delay {2e-6 4e-6 6e-6} charge {1 3 10} {
+    lappend pulses [list [expr {$done_time + $delay}] $charge]
 }
 
 set code 0
@@ -40,7 +41,7 @@ foreach edge $edges {
     set owner 0
     foreach pulse $pulses {
         lassign $pulse time charge
-        if {$charge > 0 && $edge >= $time && $edge <= $time + $window} {
+        if {$edge >= $time && $edge <= $time + $window} {
             set owner 1
         }
     }
@@ -50,10 +51,9 @@ foreach edge $edges {
     }
 }
 
-# every pulse of 1 pe or more triggers, and its slow peak is in range
+# every pulse triggers, and its slow peak is in range
 foreach pulse $pulses {
     lassign $pulse time charge
-    if {$charge < 1} continue
     set fired 0
     foreach edge $edges {
         if {$edge >= $time && $edge <= $time + $window} {
