@@ -46,6 +46,7 @@ module thr_search (
     logic [2:0] fires;
     logic [3:0] misses;
     logic       fired;
+    logic [3:0] wait_last;
     logic       start_seen;
     logic       trig_meta, trig_sync;
     logic       trig_at_arm;
@@ -72,6 +73,9 @@ module thr_search (
 
     // a threshold that fired is below 0.5 pe
     assign fired = flag_sync || trig_at_arm;
+
+    // a bit's first trial waits for the fine DAC, a later one only rests
+    assign wait_last = (state == SETTLE) ? SETTLE_LAST : REST_LAST;
 
     // search one bit at a time, MSB first
     always_ff @(posedge CLK or negedge reset_n) begin
@@ -102,20 +106,10 @@ module thr_search (
                         flag_clear <= 1'b1;
                     end
 
-                SETTLE: begin
+                SETTLE, REST: begin
                     count      <= count + 1'b1;
-                    flag_clear <= (count < SETTLE_LAST - 4'd1);
-                    if (count == SETTLE_LAST) begin
-                        state       <= STROBE;
-                        trig_at_arm <= trig_sync;
-                        CAL         <= 1'b1;
-                    end
-                end
-
-                REST: begin
-                    count      <= count + 1'b1;
-                    flag_clear <= (count < REST_LAST - 4'd1);
-                    if (count == REST_LAST) begin
+                    flag_clear <= (count < wait_last - 4'd1);
+                    if (count == wait_last) begin
                         state       <= STROBE;
                         trig_at_arm <= trig_sync;
                         CAL         <= 1'b1;
