@@ -110,7 +110,7 @@ flow:
 CHANNEL_RUN := build/channel/spec/channel/tt
 
 channel: all
-	@echo "channel: two ngspice runs of the whole channel at tt (from the supply ramp to 7.5 us after DONE, then 3 us settled for its power)"
+	@echo "channel: two ngspice runs of the whole channel at tt (from the supply ramp to 7.5 us after DONE, then 3 us settled for its power), about 9 minutes on one core"
 	rm -rf build/channel
 	signoff sim $(CONFIG) channel --corner tt --out build/channel
 	@grep '^channel:' $(CHANNEL_RUN)/post.log
@@ -188,11 +188,17 @@ plots:
 	done
 	$(PYTHON_EXE) doc/plots/core.py build/layout doc/plots/core.png
 
-# The datasheet's table of results, from the last sign-off run of the
-# channel. Name the commit that the run was made on: make results COMMIT=...
+# The datasheet's tables of results, from the last sign-off runs of the
+# channel and of the search with noise. Name the commit that the runs were
+# made on, and the folder that holds them if not build/signoff:
+# make results COMMIT=... [RUNS=...]
+RUNS ?= build/signoff
+
 results:
 	test -n "$(COMMIT)" || { echo "results: give COMMIT, the commit of the sign-off run"; exit 1; }
-	tclsh doc/results.tcl build/signoff/channel $(COMMIT) doc/results.rst doc/results_own.rst
+	tclsh doc/results.tcl $(RUNS)/channel $(COMMIT) signoff/channel.limits.toml doc/results.rst \
+	  signoff/channel.toml doc/results_own.rst
+	tclsh doc/results.tcl $(RUNS)/search $(COMMIT) signoff/search.toml doc/results_search.rst
 
 build:
 	mkdir -p build

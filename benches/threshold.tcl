@@ -9,21 +9,22 @@ set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set trims {0 255}
 
-# Mode: le (TMODE low, the default), tmode or noise. With TMODE high the
-# bench keeps only the search and the bisection at the found code, since
-# the fine DAC and its steps do not depend on the mode. The noise mode
-# places every code's threshold at trim code 128 and runs the search logic
-# in Icarus against them, with the fast path's noise from .noise added to
-# each trial.
+# Mode: le (TMODE low, the default), tmode, noise or noise_tmode. With TMODE
+# high the bench keeps only the search and the bisection at the found code,
+# since the fine DAC and its steps do not depend on the mode. The noise
+# modes place every code's threshold at trim code 128, with TMODE low or
+# high, and run the search logic in Icarus against them, with the fast
+# path's noise from .noise added to each trial.
 set mode [expr {[llength $argv] > 0 ? [lindex $argv 0] : "le"}]
-if {$mode ni {le tmode noise}} {
-    error "threshold: mode must be le, tmode or noise, got '$mode'"
+if {$mode ni {le tmode noise noise_tmode}} {
+    error "threshold: mode must be le, tmode, noise or noise_tmode, got '$mode'"
 }
-if {$mode eq "noise"} {
+set noisy [expr {$mode in {noise noise_tmode}}]
+if {$noisy} {
     set trims {128}
     source [file join $root tcl rtl.tcl]
 }
-set tmode_level [expr {$mode eq "tmode" ? 1 : 0}]
+set tmode_level [expr {$mode in {tmode noise_tmode}}]
 set probe_codes {0 8 15}
 set tolerance 0.004
 set target 0.5
@@ -44,7 +45,7 @@ puts $channel "Threshold search and bisection
 .include $root/benches/sipm.spice
 .include $root/benches/fixture.spice
 .param trim=0 vth=0.5 tmode_level=$tmode_level
-[expr {$mode eq "noise" ? ".option sparse" : ""}]
+[expr {$noisy ? ".option sparse" : ""}]
 
 vsupply vdd 0 {vdd}
 xfix vdd 0 fire gain pp_en fine3 fine2 fine1 fine0 slow trig tmode peak1 peak0 cal_en cal_in fixture
@@ -227,7 +228,7 @@ foreach trim $trims {
     send reset
 
     # search in d_cosim
-    if {$mode ne "noise"} {
+    if {!$noisy} {
         puts "threshold: trim $trim, search"
         # Stop once DONE is nearly high, when the last bit has settled with
         # it. A search that has not ended by 40 us leaves no DONE to measure.
@@ -267,7 +268,7 @@ foreach trim $trims {
         send op
         lappend levels [expr {1e3 * [value [send "print v(xfix.xchan.vt)-v(xfix.vth)"] "v(xfix.xchan.vt)-v(xfix.vth)"]}]
     }
-    if {$mode eq "noise"} {
+    if {$noisy} {
         lassign [noisy_search $trim $mv_per_pe $levels] largest beyond noise_pe
         lappend errors $largest
         continue
@@ -316,7 +317,7 @@ puts "error_pe = [format %.4f [measure::worst $errors {} 0.1]]"
 if {$mode eq "tmode"} {
     exit 0
 }
-if {$mode eq "noise"} {
+if {$noisy} {
     puts "noise_pe = [format %.4f $noise_pe]"
     puts "beyond_percent = [format %.2f [expr {100 * $beyond}]]"
     exit 0
