@@ -1,5 +1,6 @@
 # Threshold search and fine-threshold bisection
 # run: signoff sim signoff/channel.toml threshold --corner tt --samples 0
+# with noise: signoff sim signoff/search.toml search_noise --corner tt --samples 0
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]

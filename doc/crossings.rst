@@ -56,7 +56,10 @@ written, so the phase margins at ss, 1.62 V and 70 C were not measured and
 stand as "timed out" below. The drawn core (preamp_ota, preamp_feedback,
 trim_buffer) is simulated from its extracted layout, every other block from
 its schematic. Noise is an estimate from ``.noise``. The search logic has no
-corner and is not run here.
+corner and is not run here. The threshold bench, which runs the logic in
+d_cosim, was run again at the four crossings on commit b7bb84b, after each
+bit came to be decided by counted trials (``signoff sim
+crossings/crossings.toml threshold``), and gave the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -177,22 +177,64 @@ Trimming the threshold
 After power-up, and again after any change of the trim code, supply or
 temperature that matters to you, give ``thr_search`` a rising edge on START.
 The logic tries each bit of FINE from the MSB down. For each bit it sets the
-bit, waits 16 cycles for the fine DAC, arms a flag that any TRIG edge sets,
-and raises CAL for one cycle. Your system must inject 0.5 pe into the SiPM
-input at each rising edge of CAL (the benches fire 0.5 pe in the SiPM model).
-If TRIG fires within 25 cycles, or was high already, the threshold is below
-0.5 pe and the bit stays set; otherwise it is cleared. DONE rises after
-about 4.6 us. The code found is the highest whose threshold lies below
-0.5 pe in the search's own trials, and the step is about 0.05 pe. Measured
-afterwards by charge bisection, the found code's threshold lies within
-0.054 pe of 0.5 pe at every corner and mismatch sample (the results table).
-The search and the bisection agree on the code: the bench's CAL staircase
-once released a charge doublet at each carry of its counter, which made one
-trial fire above 0.5 pe (design failures record); it now counts in a
-thermometer code.
+bit, waits 16 cycles for the fine DAC, and then runs trials at that code.
+Each trial arms a flag that any TRIG edge sets and raises CAL for one cycle.
+Your system must inject 0.5 pe into the SiPM input at each rising edge of
+CAL (the benches fire 0.5 pe in the SiPM model). A trial fires if TRIG rises
+within the 16 cycles after CAL, or was high already when the flag was armed.
+The bit stays set once 5 trials have fired and is cleared once 12 have not,
+so at most 16 trials decide it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Search timing
+     - Cycles
+     - At 40 MHz
+   * - settling of the fine DAC, before a bit's first trial
+     - 16
+     - 400 ns
+   * - CAL to CAL within a bit
+     - 23
+     - 575 ns
+   * - a bit that fires at every trial
+     - 127
+     - 3.2 us
+   * - a bit that never fires
+     - 288
+     - 7.2 us
+   * - a whole search, START to DONE
+     - 508 to 1520
+     - 12.7 to 38 us
+
+One trial is not enough, because the noise at the discriminator's input is
+0.042 to 0.050 pe rms, about one fine step. A code that fires in 5 of 16
+trials lies below 0.5 pe plus about half that noise, so the found code lies
+on either side of 0.5 pe and a code 0.1 pe away is not taken on a few
+unlucky trials. The threshold benches run noiseless transients, in which
+every trial at a code answers alike: the found code's threshold, measured
+afterwards by charge bisection, lies within 0.050 pe of 0.5 pe at
+every corner and mismatch sample (the results table). The trials of a bit
+come 575 ns apart, on the tails of the earlier pulses, so the search can
+keep a code whose threshold lies just above 0.5 pe: FINE 8 at 0.502 pe at
+trim code 255 and tt, in the threshold bench of the run behind the results
+table.
+
+With the noise, the search is judged by ``signoff/search.toml`` (an
+estimate, since ngspice's devices are silent in transient). At trim code
+128 its bench bisects the thresholds of codes 0, 8 and 15 on the channel,
+places the other codes through them by the fine DAC's levels, and takes the
+rms of FAST against VT from ``.noise`` over FAST's peak a photoelectron.
+``thr_search`` then runs 1000 times in Icarus against those thresholds with
+an independent Gaussian error of that rms on each trial's 0.5 pe. From
+``signoff run signoff/search.toml`` on commit b7bb84b, with the extracted
+core and the other cells from their schematics:
+
+.. include:: results_search.rst
 
 Keep the injected charge clean of other hits during the search. A dark count
-of 1 pe during a trial keeps a bit that should have been cleared.
+during a trial makes it fire, and the counts absorb only a few such trials.
 
 Peak-timed trigger
 ~~~~~~~~~~~~~~~~~~
@@ -240,11 +282,17 @@ trigger cell draws no current.
      - ns
      - high gain, FINE 8
    * - threshold error from 0.5 pe after the search, TMODE high
-     - 0.050
+     - 0.036
      - 0.050
      - 0.030
      - pe
      - worse of trim codes 0 and 255
+   * - the same with the noise on each trial (estimate), TMODE high
+     - 0.060
+     - 0.062
+     - 0.030
+     - pe
+     - trim code 128, 1000 searches
    * - active power at rest, TMODE high
      - 2.751
      - 1.895
@@ -278,12 +326,14 @@ trigger cell draws no current.
 
 The walk, threshold, power and latency figures come from the walk and
 threshold_tmode benches of ``signoff run signoff/channel.toml`` on commit
-ba1ef4c, the jitter from the trigger bench of ``make datasheet`` at tt on
-commit 2b78f4b, all with the extracted core and the other cells from their
-schematics. The threshold with TMODE high is the one that LE's edge arms,
-so it equals the leading-edge threshold at every corner. Over eight
+b7bb84b, the threshold with noise from the search_noise_tmode bench of
+``signoff run signoff/search.toml`` on the same commit (Trimming the
+threshold), and the jitter from the trigger bench of ``make datasheet`` at
+tt on commit 2b78f4b, all with the extracted core and the other cells from
+their schematics. The threshold with TMODE high is the one that LE's edge
+arms, so it equals the leading-edge threshold at every corner. Over eight
 fixed-seed mismatch samples at tt its error after the search is 0.024 to
-0.053 pe (``make threshold-tmode`` on commit 96b4906, outside CI). Power at rest is
+0.047 pe (``make threshold-tmode`` on commit cb30965, outside CI). Power at rest is
 the mean over the 250 ns before the first charge of a transient that starts
 at the operating point. The jitter is the rms of the ``.noise`` spectrum at
 the comparator's input (1.44 mV) over the slope of that node where it
@@ -502,7 +552,7 @@ Results
 -------
 
 The specification's rows, and the project's own rows of the modes, from
-``signoff run signoff/channel.toml`` on commit ba1ef4c, which ended SIGNOFF
+``signoff run signoff/channel.toml`` on commit b7bb84b, which ended SIGNOFF
 OPEN on the four peaking-time rows alone (Known limits). Every bench
 simulates the drawn core (preamp_ota, preamp_feedback and trim_buffer) from
 its extracted layout and the other blocks from their schematics, which the
@@ -825,17 +875,18 @@ runs that each caption names.
 .. figure:: plots/pulses.png
 
    Slow pulses of 1, 3 and 10 pe at high gain and trim code 128, at the
-   three corners (extracted core, ``make datasheet`` on commit 2b78f4b).
+   three corners (extracted core, the pulses bench of ``make datasheet`` run
+   alone on commit b7bb84b).
 
 .. figure:: plots/linearity.png
 
    Low-gain slow peaks from 1 to 200 pe at trim code 0, and their distance
-   from the fitted line (extracted core, the sign-off run on ba1ef4c).
+   from the fitted line (extracted core, the sign-off run on b7bb84b).
 
 .. figure:: plots/trim.png
 
    Trim DAC transfer to the preamplifier reference (schematic trim chain
-   with the extracted trim buffer, the sign-off run on ba1ef4c).
+   with the extracted trim buffer, the sign-off run on b7bb84b).
 
 .. figure:: plots/threshold.png
 
@@ -843,12 +894,12 @@ runs that each caption names.
    placed on the line through the thresholds of codes 0 and 15 found by
    charge bisection; the points are bisected thresholds, and the ring marks
    the code that the search found (extracted core, the sign-off run on
-   ba1ef4c).
+   b7bb84b).
 
 .. figure:: plots/noise.png
 
    Slow-path output noise density at high gain and trim code 0, estimate
-   from ``.noise`` (extracted core, the sign-off run on ba1ef4c).
+   from ``.noise`` (extracted core, the sign-off run on b7bb84b).
 
 .. figure:: plots/core.png
 

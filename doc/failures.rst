@@ -757,3 +757,37 @@ Default-mode noise at a crossing
        power aim, and the row holds at the three locked corners. Listed
        in the crossings record.
 
+
+Threshold search with noise
+---------------------------
+
+Figures are estimates from the search_noise bench of ``signoff/search.toml``
+at trim code 128, with the extracted core: the shipped search logic runs
+1000 times in Icarus against thresholds bisected and placed on the channel,
+with the ``.noise`` rms at the discriminator's input added to each trial.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The search ended up to 0.164 pe from 0.5 pe at tt, 0.169 pe at
+       ss_cold and 0.147 pe at ff_hot, and 0.136 to 0.196 pe over eight
+       mismatch samples at tt; 2.6 to 7.8 % of searches at the corners ended
+       beyond 0.1 pe (``signoff sim`` of search_noise on efd40bc).
+     - One 0.5 pe trial decided each bit, while the noise at the
+       discriminator's input (0.042 to 0.050 pe rms) is about one fine step
+       (0.052 to 0.061 pe). The search kept the highest code that fired, up
+       to a step below 0.5 pe even with no noise, so one missed trial at
+       that code dropped the result a step further. The threshold bench runs
+       noiseless transients and could not show it.
+     - Each bit is decided by counting trials, kept once 5 fire and cleared
+       once 12 do not, 575 ns apart. A code that fires in 5 of 16 lies below
+       0.5 pe plus about half the noise, so the found code lies on either
+       side of 0.5 pe. The same bench reads 0.060 pe at tt, 0.062 pe at
+       ss_cold and 0.030 pe at ff_hot, and 0.029 to 0.064 pe over the eight
+       samples, with no search beyond 0.1 pe (``signoff run
+       signoff/search.toml`` on b7bb84b). A search now takes 12.7 to 38 us
+       in place of about 4.6 us.

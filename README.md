@@ -29,19 +29,23 @@ further figures that a SiPM front end's user expects, the power of each
 block and mode, the noise by contributor, and plots of the main curves and
 of the drawn core.
 
-The last `signoff run` of both configurations, on commit ba1ef4c, ended
-SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the channel, open
-on the four rows of the slow peaking time alone. Every row of the specification is met in the default setting,
+The last `signoff run` of the three configurations, on commit b7bb84b,
+ended SIGNOFF PASS for the drawn core and for the search with noise, and
+SIGNOFF OPEN for the channel, open on the four rows of the slow peaking
+time alone. Every row of the specification is met in the default setting,
 the transistor rows at every corner and mismatch sample with the drawn core
 simulated from its extracted layout and the other blocks from their
 schematics: active power 2.684 mW at tt, slow-path noise at most 0.020 pe,
 high-gain gain 9.01 to 11.48 mV/pe, low-gain INL at most 0.30 %, trim span
-at least 0.477 V, trimmed threshold within 0.054 pe of 0.5 pe, the Verilog-A
+at least 0.477 V, trimmed threshold within 0.050 pe of 0.5 pe, the Verilog-A
 model within 1.9 % of the transistors, and the search logic's bench, reset
-test and routed flow clean (setup slack 8.65 ns, hold slack 0.143 ns). The
-stretch row of time walk reads the peak-timed trigger and is met with 0.13
-to 0.70 ns; the leading-edge walk is 8.00 to 10.00 ns. The five planted faults (three in circuits,
-one in the layout, one in the logic) are caught.
+test and routed flow clean (setup slack 8.61 ns, hold slack 0.169 ns). With
+the channel's noise on each of its trials, the search ends within 0.064 pe
+of 0.5 pe at every corner and mismatch sample (an estimate, from
+`signoff/search.toml`). The stretch row of time walk reads the peak-timed
+trigger and is met with 0.13 to 0.70 ns; the leading-edge walk is 8.00 to
+10.00 ns. The five planted faults (three in circuits, one in the layout,
+one in the logic) are caught.
 
 ## Modes
 
@@ -51,7 +55,7 @@ in the default setting (TMODE 0, PEAK 01, CAL_EN 0).
 
 | Mode | Ports | Cell | Figures (same run) |
 |---|---|---|---|
-| peak-timed trigger | TMODE | `zero_cross` | walk 0.13 to 0.70 ns (leading edge 8.00 to 10.00 ns), threshold within 0.050 pe after the search, 2.751 mW at tt |
+| peak-timed trigger | TMODE | `zero_cross` | walk 0.13 to 0.70 ns (leading edge 8.00 to 10.00 ns), threshold within 0.050 pe after the search (0.062 pe with the noise on each trial, an estimate), 2.751 mW at tt |
 | slow peaking 50, 100, 150, 200 ns | PEAK1, PEAK0 | `slow_shaper` | gain 8.17 to 11.66 mV/pe and noise at most 0.030 pe in every setting; peaking within 10 % at tt only (20 to 23 % late at ss_cold, 14 to 19 % early at ff_hot) |
 | calibration injection | CAL_EN, CAL_IN | `cal_inject` | steps at most 0.031 pe with no TRIG edge, 0.882 to 1.124 pC/V, noise at most 0.020 pe enabled, 2.8 pA into IN at ff_hot |
 
@@ -104,7 +108,7 @@ the same run on ba1ef4c).
 
 Run the main job, the whole channel at the typical corner from its supply
 ramp through its threshold search to pulses of 1, 3 and 10 pe. It says how
-long it takes (about 12 minutes on one core), then prints the code that the
+long it takes (about 9 minutes on one core), then prints the code that the
 search found, when each charge triggers, each slow peak, the errors and the
 active power, and draws SLOW, FAST and TRIG around the pulses and FINE
 through the search in `build/channel/spec/channel/tt/channel.png`:
@@ -113,8 +117,8 @@ through the search in `build/channel/spec/channel/tt/channel.png`:
 
 Run the tests, which are the Tcl measurement tests, the search logic's
 bench and reset test in Icarus, and the whole sign-off of
-`signoff/core.toml` and `signoff/channel.toml`, which run side by side and
-print their logs when both have ended:
+`signoff/core.toml`, `signoff/channel.toml` and `signoff/search.toml`, which
+run side by side and print their logs when all have ended:
 
     make check
 
@@ -162,8 +166,9 @@ from Debian's packages if it is missing):
 
 The project needs `signoff`, the sign-off tool installed on the design
 machines. It checks the drawn core of `signoff/core.toml` (DRC, LVS,
-extraction and its loops), and runs every bench of `signoff/channel.toml` at
-the three locked
+extraction and its loops), runs every bench of `signoff/channel.toml`, and
+runs the threshold search against the channel's noise in
+`signoff/search.toml`, each at the three locked
 corners (tt; ss at 1.62 V and -20 C; ff at 1.98 V and 70 C) and over eight
 fixed-seed mismatch samples where matching matters, and holds each figure to
 the specification. Its last line is the verdict, and only SIGNOFF PASS is
@@ -184,7 +189,7 @@ datasheet.
 | `spice/channel.spice` | the top level, which instantiates the leaf cells |
 | `rtl/` | the search logic and its d_cosim wrapper |
 | `benches/` | ngspice decks, their Tcl post-processing, the SiPM model and the threshold bench |
-| `benches/logic/` | the search logic's bench around a fast-path model, and its reset test |
+| `benches/logic/` | the search logic's bench around a fast-path model, its reset test, and its run against noisy trials |
 | `tcl/` | the measurement library, the model's parameter fit, the datasheet measurements, the logic and flow readers, and the supply rewrite of the power bench |
 | `model/` | the Verilog-A model of the slow path |
 | `flow/` | the OpenROAD flow of the search logic: its script, settings and constraints |
